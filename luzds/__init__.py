@@ -1,0 +1,1 @@
+"""Measurements of luzdeltasigma benches: spectra, tone level, headroom and start-up."""

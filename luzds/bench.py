@@ -1,0 +1,79 @@
+"""Shared parts of the transient benches' post-processing."""
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .waves import MeasurementError, falling_edges, rising_edges, thermometer_samples
+
+DOUT = [f"v(dout{k})" for k in range(7)]
+OUTPUTS = ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
+LEVELS = 7  # thermometer bits; full scale is +-3.5 steps
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def transient_cpu_seconds(log_path):
+    """CPU time of the transient, from the line that `rusage trantime` writes."""
+    log_path = Path(log_path)
+    if not log_path.is_file():
+        raise MeasurementError(f"{log_path}: simulator log is missing")
+    found = re.findall(r"^Transient analysis time = ([0-9.eE+-]+)", log_path.read_text(), re.M)
+    if not found:
+        raise MeasurementError(f"{log_path}: no 'Transient analysis time' line")
+    return float(found[-1])
+
+
+def conversion_edges(columns, cycles, threshold):
+    """Rising clock edges of the conversion phase, which starts when the second integrator's reset ends."""
+    releases = falling_edges(columns["time"], columns["v(lrst2)"], threshold)
+    if len(releases) == 0:
+        raise MeasurementError("the integrators were never released from reset")
+    edges = rising_edges(columns["time"], columns["v(clk_logic)"], threshold)
+    edges = edges[edges > releases[-1]]
+    if len(edges) < cycles:
+        raise MeasurementError(f"{len(edges)} clock edges after release, {cycles} needed")
+    return edges[:cycles]
+
+
+def codes_at(columns, times, threshold):
+    """Output code in quantizer steps, -3.5 to +3.5, at each sample time."""
+    return thermometer_samples(columns, DOUT, times, threshold) - LEVELS / 2
+
+
+def headroom_mv(columns, start, stop):
+    """Least distance of any integrator output from either rail between start and stop."""
+    time = columns["time"]
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 2:
+        raise MeasurementError("no waveform points in the headroom window")
+    supply = columns["v(avdd)"][window]
+    worst = np.inf
+    for name in OUTPUTS:
+        node = columns[name][window]
+        worst = min(worst, node.min(), (supply - node).min())
+    return 1e3 * worst
+
+
+def settling_ns(columns, start, stop, tolerance):
+    """Time after start at which both integrator common modes stay within tolerance of vcm."""
+    time = columns["time"]
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 2:
+        raise MeasurementError("no waveform points in the start-up window")
+    vcm = columns["v(vcm)"][window]
+    last_outside = start
+    for first, second in (OUTPUTS[:2], OUTPUTS[2:]):
+        common = 0.5 * (columns[first][window] + columns[second][window])
+        outside = np.nonzero(np.abs(common - vcm) > tolerance)[0]
+        if len(outside):
+            if outside[-1] == window.sum() - 1:
+                raise MeasurementError("an integrator common mode had not settled by the end of the window")
+            last_outside = max(last_outside, time[window][outside[-1] + 1])
+    return 1e9 * (last_outside - start)

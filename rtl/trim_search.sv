@@ -1,0 +1,109 @@
+// Successive-approximation search of the RC trim code, and the integrator resets around it.
+// After reset the code is 8 and both integrators are held in reset until a code is applied,
+// either by a search (trim high) or by loading a stored code (load high with trim low).
+// Each search step sets its trial bit, resets C1 for 4 cycles, releases it on a rising edge and
+// reads at the 17th rising edge after release the top comparator's decision of the 16th, MSB first.
+`timescale 1ns / 1ps
+
+module trim_search (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       trim,
+    input  logic       load,
+    input  logic [3:0] code_in,
+    input  logic       comp_top,
+    output logic [3:0] code,
+    output logic       search,
+    output logic       rst_int1,
+    output logic       rst_int2,
+    output logic       dac_en,
+    output logic       done
+);
+
+  localparam logic [3:0] CODE_RESET = 4'd8;
+  localparam int RESET_CYCLES = 4;
+  localparam int READ_EDGE = RESET_CYCLES + 17;  // 21 edges per bit, 84 for the code
+
+  typedef enum logic [1:0] {
+    IDLE,
+    SEARCH,
+    HOLD,
+    CONVERT
+  } state_t;
+
+  state_t state;
+  logic [4:0] count;
+  logic [1:0] bit_index;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state     <= IDLE;
+      code      <= CODE_RESET;
+      count     <= '0;
+      bit_index <= 2'd3;
+      done      <= 1'b0;
+    end else begin
+      case (state)
+        IDLE: begin
+          count <= '0;
+          if (trim) begin
+            state     <= SEARCH;
+            bit_index <= 2'd3;
+            code      <= 4'b1000;
+            done      <= 1'b0;
+          end else if (load) begin
+            state <= HOLD;
+            code  <= code_in;
+          end
+        end
+
+        SEARCH: begin
+          if (count == 5'(READ_EDGE - 1)) begin
+            count <= '0;
+            // decision of the 16th edge after release; high means RC too small, so keep the bit
+            if (!comp_top) code[bit_index] <= 1'b0;
+            if (bit_index == 2'd0) begin
+              state <= HOLD;
+              done  <= 1'b1;
+            end else begin
+              bit_index <= bit_index - 2'd1;
+              code[bit_index-2'd1] <= 1'b1;
+            end
+          end else begin
+            count <= count + 5'd1;
+          end
+        end
+
+        HOLD: begin
+          if (count == 5'(RESET_CYCLES - 1)) begin
+            count <= '0;
+            state <= CONVERT;
+          end else begin
+            count <= count + 5'd1;
+          end
+        end
+
+        CONVERT: begin
+          count <= '0;
+          if (trim && !done) begin
+            state     <= SEARCH;
+            bit_index <= 2'd3;
+            code      <= 4'b1000;
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+  // registered outputs would add a cycle; these decode state and count only
+  always_comb begin
+    search   = (state == SEARCH);
+    rst_int1 = (state == IDLE) || (state == HOLD) ||
+               ((state == SEARCH) && (count < 5'(RESET_CYCLES)));
+    rst_int2 = (state != CONVERT);
+    dac_en   = (state == HOLD) || (state == CONVERT);
+  end
+
+endmodule
