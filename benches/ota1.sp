@@ -1,0 +1,140 @@
+OTA1 loop gain in the first integrator
+
+.options method=gear reltol=1e-4
+.csparam vdd={vdd}
+
+* supplies and references
+Vavdd avdd 0 {vdd}
+Vcmsrc vcmsrc 0 {vdd/2}
+Rvcm vcmsrc vcm 1k
+Ibias 0 ibias 10u
+
+* controls at code 8, conversion
+Vhigh high 0 {vdd}
+Rt3 high trim3 100
+Rt2 0 trim2 100
+Rt1 0 trim1 100
+Rt0 0 trim0 100
+Rsearch 0 search 100
+Rrst 0 rst 100
+
+* inputs at vcm through the driver resistance
+Rsp vcmsrc inp 100
+Rsn vcmsrc inn 100
+
+Xdut inp inn vgp vgn outp outn fbp fbn trim3 trim2 trim1 trim0 search rst vcm ibias avdd 0 integrator1
+
+* DAC1 output and wire at the virtual grounds
+Cdacp vgp 0 0.32p
+Cdacn vgn 0 0.32p
+
+* integrator 2 input, quantizer and wire at the outputs
+R21p outp vcmsrc 13k
+R21n outn vcmsrc 13k
+Cloadp outp 0 0.17p
+Cloadn outn 0 0.17p
+
+* DC path across the integrating capacitors, which the modulator loop
+* gives in use, so that the OTA offset does not rail the outputs
+Rdcp vgp fbn 2Meg
+Rdcn vgn fbp 2Meg
+
+* differential loop break (Tian)
+Vinjp outp fbp dc 0 ac 1
+Vinjn outn fbn dc 0 ac 1 180
+Iinjp 0 outp dc 0 ac 0
+Iinjn 0 outn dc 0 ac 0
+
+* common-mode loop, broken at the sense ports of a bare OTA1
+Vavdd2 avdd2 0 {vdd}
+Ibias2 0 ibias2 10u
+Rr1p vcmsrc cvgp 10k
+Rr1n vcmsrc cvgn 10k
+Cr1p cvgp coutn 4.69p
+Cr1n cvgn coutp 4.69p
+Rrdcp cvgp coutn 2Meg
+Rrdcn cvgn coutp 2Meg
+Crdp cvgp 0 0.32p
+Crdn cvgn 0 0.32p
+Xcm cvgp cvgn coutp coutn csenp csenn vcm ibias2 avdd2 0 integrator1_ota
+Rr21p coutp vcmsrc 13k
+Rr21n coutn vcmsrc 13k
+Crlp coutp 0 0.17p
+Crln coutn 0 0.17p
+Vcinjp coutp csenp dc 0 ac 1
+Vcinjn coutn csenn dc 0 ac 1
+Icinjp 0 coutp dc 0 ac 0
+Icinjn 0 coutn dc 0 ac 0
+
+.control
+op
+let idd_ua = -i(vavdd) * 1e6
+echo "idd_ua = $&idd_ua"
+
+ac dec 40 10 10g
+alter vinjp acmag=0
+alter vinjn acmag=0
+alter vcinjp acmag=0
+alter vcinjn acmag=0
+alter iinjp acmag=1
+alter iinjn acmag=-1
+alter icinjp acmag=1
+alter icinjn acmag=1
+ac dec 40 10 10g
+
+* return ratios from the two runs
+let dt = 2 * (ac1.i(vinjp) * ac2.v(outp) - ac1.v(outp) * ac2.i(vinjp)) + ac1.v(outp) + ac2.i(vinjp)
+let loop = -1 / (1 - 1 / dt)
+let ct = 2 * (ac1.i(vcinjp) * ac2.v(coutp) - ac1.v(coutp) * ac2.i(vcinjp)) + ac1.v(coutp) + ac2.i(vcinjp)
+let cmloop = -1 / (1 - 1 / ct)
+let loop_db = db(loop)
+let loop_ph = 180 / pi * cph(loop)
+let cm_db = db(cmloop)
+let cm_ph = 180 / pi * cph(cmloop)
+
+* open-loop OTA gain with its loads
+let ota = (ac1.v(outp) - ac1.v(outn)) / (ac1.v(vgp) - ac1.v(vgn))
+let ota_db = db(ota)
+let ota_gbw = mag(ota) * frequency
+
+* sentinels, so that a failed measure stops the run
+let ugf = 0
+let ph_ugf = 1e9
+let cm_ugf = 0
+let cm_ph_ugf = 1e9
+let gain = 1e9
+let gbw = 0
+meas ac ugf when loop_db=0 fall=last
+meas ac ph_ugf find loop_ph at=ugf
+meas ac cm_ugf when cm_db=0 fall=last
+meas ac cm_ph_ugf find cm_ph at=cm_ugf
+meas ac gain find ota_db at=100
+meas ac gbw find ota_gbw at=10e6
+if ugf = 0 | ph_ugf = 1e9 | cm_ugf = 0 | cm_ph_ugf = 1e9 | gain = 1e9 | gbw = 0
+  echo "a loop-gain measure failed"
+  quit 1
+end
+
+* margins wrapped into -180 to 180 degrees
+let pm_deg = 180 + ph_ugf
+if pm_deg > 180
+  let pm_deg = pm_deg - 360
+end
+let cmfb_pm_deg = 180 + cm_ph_ugf
+if cmfb_pm_deg > 180
+  let cmfb_pm_deg = cmfb_pm_deg - 360
+end
+
+let gain_db = gain
+let ugf_mhz = ugf / 1e6
+let cmfb_ugf_mhz = cm_ugf / 1e6
+let gbw_mhz = gbw / 1e6
+echo "gain_db = $&gain_db"
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
+echo "cmfb_pm_deg = $&cmfb_pm_deg"
+echo "cmfb_ugf_mhz = $&cmfb_ugf_mhz"
+echo "gbw_mhz = $&gbw_mhz"
+.endc
+
+.end

@@ -1,0 +1,143 @@
+* Second integrator with OTA2, Rz and trim array
+
+.subckt integrator2_ota inp inn outp outn senp senn vcm ibias avdd avss
+
+* bias
+* reference diode, 10 uA at gm/ID near 17
+XMb0 ibias ibias avss avss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 10 uA legs
+XMb1 vbp ibias avss avss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMb2 vbpc ibias avss avss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* same density as the fixed fold sources
+XMb3 vbp vbp avdd avdd sg13_lv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+* dense diode, sets about 0.2 V across the fold sources
+XMb4 vbpc vbpc avdd avdd sg13_lv_pmos w=0.9u l=0.5u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+XMb5 vbnc vbp avdd avdd sg13_lv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+* dense diode, sets about 0.2 V across the fold sinks
+XMb6 vbnc vbnc avss avss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* input pair and tail
+* small for the 0.2 pF virtual ground, gm/ID near 20
+XM1 foldn inp tail avss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XM2 foldp inn tail avss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* tail, 60 uA
+XM0 tail ibias avss avss sg13_lv_nmos w=48u l=1u ng=12 as=16.32p ad=16.32p ps=96.68u pd=96.68u
+
+* fold sources, fixed and common-mode controlled parts
+* long for flicker noise
+XM3 foldn vbp avdd avdd sg13_lv_pmos w=22u l=1u ng=2 as=7.48p ad=7.48p ps=44.68u pd=44.68u
+XM4 foldp vbp avdd avdd sg13_lv_pmos w=22u l=1u ng=2 as=7.48p ad=7.48p ps=44.68u pd=44.68u
+* carries the fold branch current
+XM3c foldn cmctl avdd avdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM4c foldp cmctl avdd avdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* cascodes and fold sinks
+* gm/ID near 15
+XM5 o1n vbpc foldn avdd sg13_lv_pmos w=24u l=0.5u ng=2 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XM6 o1p vbpc foldp avdd sg13_lv_pmos w=24u l=0.5u ng=2 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+* gm/ID near 15
+XM9 o1n vbnc sinkn avss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM10 o1p vbnc sinkp avss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* mirror of the reference diode
+XM7 sinkn ibias avss avss sg13_lv_nmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XM8 sinkp ibias avss avss sg13_lv_nmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* class-A output stage
+* gm/ID near 12 for 0.15 V from the rail
+XM11 outp o1n avdd avdd sg13_lv_pmos w=100u l=0.5u ng=10 as=34p ad=34p ps=200.68u pd=200.68u
+XM12 outn o1p avdd avdd sg13_lv_pmos w=100u l=0.5u ng=10 as=34p ad=34p ps=200.68u pd=200.68u
+* mirror of the reference diode
+XM13 outp ibias avss avss sg13_lv_nmos w=140u l=1u ng=35 as=47.6p ad=47.6p ps=280.68u pd=280.68u
+XM14 outn ibias avss avss sg13_lv_nmos w=140u l=1u ng=35 as=47.6p ad=47.6p ps=280.68u pd=280.68u
+
+* Miller compensation
+* zero resistor near 1/gm of the output stage
+XRc1 outp zp avss rppd w=2u l=15.115u b=0 m=1
+XRc2 outn zn avss rppd w=2u l=15.115u b=0 m=1
+XCc1 o1n zp cap_cmim w=16.277u l=16.277u
+XCc2 o1p zn cap_cmim w=16.277u l=16.277u
+
+* common-mode sense and error amplifier
+* about 100 kOhm, light next to the output load
+XRs1 senp cmsense avss rppd w=0.5u l=192.038u b=0 m=1
+XRs2 senn cmsense avss rppd w=0.5u l=192.038u b=0 m=1
+XCs1 senp cmsense cap_cmim w=11.494u l=11.494u
+XCs2 senn cmsense cap_cmim w=11.494u l=11.494u
+* 20 uA
+XMc0 cmtail ibias avss avss sg13_lv_nmos w=12u l=1u ng=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMc1 cmctl cmsense cmtail avss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMc2 cmref vcm cmtail avss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* diode sets the controlled fold sources
+XMc3 cmctl cmctl avdd avdd sg13_lv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMc4 cmref cmref avdd avdd sg13_lv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+
+.ends integrator2_ota
+
+.subckt integrator2 inp inn vgp vgn outp outn fbp fbn trim3 trim2 trim1 trim0 rst vcm ibias avdd avss
+
+* input resistors
+* R21, 13.0 kOhm
+XRinp inp vgp avss rppd w=2u l=99.731u b=0 m=1
+XRinn inn vgn avss rppd w=2u l=99.731u b=0 m=1
+
+* amplifier
+Xamp vgp vgn outp outn outp outn vcm ibias avdd avss integrator2_ota
+
+* control complements
+* minimum inverters
+XMitrim3n trim3_n trim3 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMitrim3p trim3_n trim3 avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMitrim2n trim2_n trim2 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMitrim2p trim2_n trim2 avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMitrim1n trim1_n trim1 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMitrim1p trim1_n trim1 avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMitrim0n trim0_n trim0 avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMitrim0p trim0_n trim0 avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMirstn rst_n rst avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMirstp rst_n rst avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* positive side capacitor array
+* Rz, direct path for the delayed DAC pulse
+XRzp midp fbn avss rppd w=1u l=77.423u b=0 m=1
+* fixed part, 0.382 pF
+XCfixp vgp midp cap_cmim w=15.9u l=15.9u
+* 14.8 fF
+XCt0p swp0 midp cap_cmim w=3.086u l=3.086u
+* switch RC near 150 ps at slow_cold
+XMt0pn swp0 trim0 vgp avss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt0pp swp0 trim0_n vgp avdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 29.6 fF
+XCt1p swp1 midp cap_cmim w=4.386u l=4.386u
+XMt1pn swp1 trim1 vgp avss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1pp swp1 trim1_n vgp avdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 59.1 fF
+XCt2p swp2 midp cap_cmim w=6.224u l=6.224u
+XMt2pn swp2 trim2 vgp avss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMt2pp swp2 trim2_n vgp avdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 118.2 fF
+XCt3p swp3 midp cap_cmim w=8.825u l=8.825u
+XMt3pn swp3 trim3 vgp avss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMt3pp swp3 trim3_n vgp avdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* reset across C2 and Rz
+XMrpn vgp rst fbn avss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrpp vgp rst_n fbn avdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* negative side capacitor array
+XRzn midn fbp avss rppd w=1u l=77.423u b=0 m=1
+XCfixn vgn midn cap_cmim w=15.9u l=15.9u
+XCt0n swn0 midn cap_cmim w=3.086u l=3.086u
+XMt0nn swn0 trim0 vgn avss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt0np swn0 trim0_n vgn avdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCt1n swn1 midn cap_cmim w=4.386u l=4.386u
+XMt1nn swn1 trim1 vgn avss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1np swn1 trim1_n vgn avdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCt2n swn2 midn cap_cmim w=6.224u l=6.224u
+XMt2nn swn2 trim2 vgn avss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMt2np swn2 trim2_n vgn avdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCt3n swn3 midn cap_cmim w=8.825u l=8.825u
+XMt3nn swn3 trim3 vgn avss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMt3np swn3 trim3_n vgn avdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMrnn vgn rst fbp avss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrnp vgn rst_n fbp avdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+.ends integrator2
