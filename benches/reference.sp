@@ -1,0 +1,111 @@
+Reference testbench: loop gain, output currents, vcm, supply current and start-up
+.csparam vdd={vdd}
+.options method=gear reltol=1e-4
+
+* supplies; the supply ramp is used by the start-up transient only
+Vavdd avdd 0 dc {vdd} pwl(0 0 200n {vdd})
+Vbsup bsup 0 {vdd}
+
+* bench reference and bias current
+Vvref vrefs 0 dc 0.25 ac 1
+Rvref vrefs vref 1k
+Ibias bsup ibias 10u
+
+Xref vref ibias iota1 iota2 iq ilad idac1 idac2 vcm avdd 0 reference
+
+* loads: each DAC's bias input (Rsh, cascode, source, degeneration)
+Vmd1 idac1 d1 0
+XRsh1 d1 d1g 0 rppd w=2u l=115u b=0 m=1
+XMdc1 d1g d1 d1d 0 sg13_lv_nmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XMds1 d1d d1g d1s 0 sg13_lv_nmos w=67.2u l=6u ng=7 as=22.8p ad=22.8p ps=135u pd=135u
+XRd1 d1s 0 0 rppd w=3.5u l=350u b=0 m=1
+Vmd2 idac2 d2 0
+XRsh2 d2 d2g 0 rppd w=2u l=115u b=0 m=1
+XMdc2 d2g d2 d2d 0 sg13_lv_nmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XMds2 d2d d2g d2s 0 sg13_lv_nmos w=67.2u l=6u ng=7 as=22.8p ad=22.8p ps=135u pd=135u
+XRd2 d2s 0 0 rppd w=3.5u l=350u b=0 m=1
+
+* loads: NMOS diodes of the integrators and the quantizer, ladder into 0.45 V
+Vmo1 iota1 o1 0
+XMo1 o1 o1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Vmo2 iota2 o2 0
+XMo2 o2 o2 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Vmq iq oq 0
+XMq oq oq 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Vlad ilad 0 0.45
+
+* copy of Rref, to read Iref from v(s) at this corner and temperature
+Vrc rc 0 0.25
+XRc rc 0 0 rppd w=2u l=192u b=0 m=1
+
+.control
+set noaskquit
+
+* operating point
+op
+let rref = 0.25 / -i(vrc)
+let iref_ua = v(xref.s) / rref * 1e6
+let idac1_ua = i(vmd1) * 1e6
+let idac2_ua = i(vmd2) * 1e6
+let ilad_ua = i(vlad) * 1e6
+let iota1_ua = i(vmo1) * 1e6
+let vcm_v = v(vcm)
+let idd_ua = -i(vavdd) * 1e6
+let vdac1_v = v(idac1)
+set iref_ua = "$&iref_ua"
+set idac1_ua = "$&idac1_ua"
+set idac2_ua = "$&idac2_ua"
+set ilad_ua = "$&ilad_ua"
+set iota1_ua = "$&iota1_ua"
+set vcm_v = "$&vcm_v"
+set idd_ua = "$&idd_ua"
+set vdac1_v = "$&vdac1_v"
+
+* ilad from 0.25 V to 0.75 V
+dc vlad 0.25 0.75 0.01
+let ilad = i(vlad)
+let comp_pct = (vecmax(ilad) - vecmin(ilad)) / mean(ilad) * 100
+set comp_pct = "$&comp_pct"
+
+* loop gain
+* vref reaches the amplifier's other input straight and s feeds back with
+* unity gain, so the closed-loop response H = s/vref gives the loop gain as
+* T = H/(1-H). The ugf measure fails when T never crosses unity.
+ac dec 50 1k 1g
+let h = v(xref.s) / v(vref)
+let t = h / (1 - h)
+let tmag = abs(t)
+let tph = cph(t) * 180 / pi
+meas ac ugf_hz when tmag=1 cross=last
+meas ac phase_deg find tph at=ugf_hz
+let ugf_mhz = ugf_hz / 1e6
+let pm_deg = 180 + phase_deg
+let dcgain_db = db(tmag[0])
+set ugf_mhz = "$&ugf_mhz"
+set pm_deg = "$&pm_deg"
+set dcgain_db = "$&dcgain_db"
+
+* start-up from the supply ramp
+* avdd reaches 90 % at 180 ns. Start-up ends the last time v(s) is more than
+* 1 % away from its final value.
+tran 1n 3u
+let vs = v(xref.s)
+let vfinal = vs[length(vs) - 1]
+let late = abs(vs - vfinal) gt (0.01 * vfinal)
+let startup_ns = (vecmax(late * time) - 180e-9) * 1e9
+
+echo "pm_deg = $pm_deg"
+echo "ugf_mhz = $ugf_mhz"
+echo "loop_gain_db = $dcgain_db"
+echo "iref_ua = $iref_ua"
+echo "idac1_ua = $idac1_ua"
+echo "idac2_ua = $idac2_ua"
+echo "ilad_ua = $ilad_ua"
+echo "iota1_ua = $iota1_ua"
+echo "vcm_v = $vcm_v"
+echo "idd_ua = $idd_ua"
+echo "vdac1_v = $vdac1_v"
+echo "comp_pct = $comp_pct"
+echo "startup_ns = $&startup_ns"
+.endc
+.end
