@@ -23,24 +23,27 @@ XM2 foldp inn tail avss sg13_lv_nmos w=240u l=1.2u ng=24 as=81.6p ad=81.6p ps=48
 * tail, 260 uA
 XM0 tail ibias avss avss sg13_lv_nmos w=204u l=1u ng=51 as=69.36p ad=69.36p ps=408.68u pd=408.68u
 
-* fold sources, fixed and common-mode controlled parts
-* long for flicker noise
-XM3 foldn vbp avdd avdd sg13_lv_pmos w=70u l=1u ng=10 as=23.8p ad=23.8p ps=140.68u pd=140.68u
-XM4 foldp vbp avdd avdd sg13_lv_pmos w=70u l=1u ng=10 as=23.8p ad=23.8p ps=140.68u pd=140.68u
-* carries the fold branch current
-XM3c foldn cmctl avdd avdd sg13_lv_pmos w=28u l=1u ng=4 as=9.52p ad=9.52p ps=56.68u pd=56.68u
-XM4c foldp cmctl avdd avdd sg13_lv_pmos w=28u l=1u ng=4 as=9.52p ad=9.52p ps=56.68u pd=56.68u
+* fold sources, fixed, fast and slow common-mode parts
+* long for flicker noise, about 85 uA
+XM3 foldn vbp avdd avdd sg13_lv_pmos w=50u l=1u ng=10 as=17p ad=17p ps=100.68u pd=100.68u
+XM4 foldp vbp avdd avdd sg13_lv_pmos w=50u l=1u ng=10 as=17p ad=17p ps=100.68u pd=100.68u
+* short so that cmctl stays a fast node, 4 times the error amplifier diode
+XM3c foldn cmctl avdd avdd sg13_lv_pmos w=32u l=0.3u ng=8 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XM4c foldp cmctl avdd avdd sg13_lv_pmos w=32u l=0.3u ng=8 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+* range for the mirror errors across corners
+XM3s foldn cmslow avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM4s foldp cmslow avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * cascodes and fold sinks
+* gm/ID near 15 at 50 uA, pushes the fold pole past 300 MHz
+XM5 o1n vbpc foldn avdd sg13_lv_pmos w=48u l=0.5u ng=6 as=16.32p ad=16.32p ps=96.68u pd=96.68u
+XM6 o1p vbpc foldp avdd sg13_lv_pmos w=48u l=0.5u ng=6 as=16.32p ad=16.32p ps=96.68u pd=96.68u
 * gm/ID near 15
-XM5 o1n vbpc foldn avdd sg13_lv_pmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XM6 o1p vbpc foldp avdd sg13_lv_pmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-* gm/ID near 15
-XM9 o1n vbnc sinkn avss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XM10 o1p vbnc sinkp avss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-* mirror of the reference diode
-XM7 sinkn ibias avss avss sg13_lv_nmos w=24u l=1u ng=6 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XM8 sinkp ibias avss avss sg13_lv_nmos w=24u l=1u ng=6 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XM9 o1n vbnc sinkn avss sg13_lv_nmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XM10 o1p vbnc sinkp avss sg13_lv_nmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* 50 uA, mirror of the reference diode
+XM7 sinkn ibias avss avss sg13_lv_nmos w=40u l=1u ng=10 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XM8 sinkp ibias avss avss sg13_lv_nmos w=40u l=1u ng=10 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * class-A output stage
 * gm/ID near 12 for 0.15 V from the rail
@@ -51,25 +54,46 @@ XM13 outp ibias avss avss sg13_lv_nmos w=132u l=1u ng=33 as=44.88p ad=44.88p ps=
 XM14 outn ibias avss avss sg13_lv_nmos w=132u l=1u ng=33 as=44.88p ad=44.88p ps=264.68u pd=264.68u
 
 * Miller compensation
-* zero resistor near 1/gm of the output stage
-XRc1 outp zp avss rppd w=2u l=4.346u b=0 m=1
-XRc2 outn zn avss rppd w=2u l=4.346u b=0 m=1
+* about twice 1/gm of the output stage, for a left-half-plane zero near 110 MHz
+XRc1 outp zp avss rppd w=2u l=7u b=0 m=1
+XRc2 outn zn avss rppd w=2u l=7u b=0 m=1
 XCc1 o1n zp cap_cmim w=44.668u l=44.668u
 XCc2 o1p zn cap_cmim w=44.668u l=44.668u
 
-* common-mode sense and error amplifier
+* common-mode sense
 * about 100 kOhm, light next to the output load
 XRs1 senp cmsense avss rppd w=0.5u l=192.038u b=0 m=1
 XRs2 senn cmsense avss rppd w=0.5u l=192.038u b=0 m=1
 XCs1 senp cmsense cap_cmim w=14.089u l=14.089u
 XCs2 senn cmsense cap_cmim w=14.089u l=14.089u
-* 20 uA
-XMc0 cmtail ibias avss avss sg13_lv_nmos w=12u l=1u ng=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMc1 cmctl cmsense cmtail avss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMc2 cmref vcm cmtail avss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* diode sets the controlled fold sources
-XMc3 cmctl cmctl avdd avdd sg13_lv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMc4 cmref cmref avdd avdd sg13_lv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+
+* fast common-mode error amplifier
+* The fast path alone leaves the mirror errors as a common-mode offset, and
+* its gain must stay well above the input-pair tail conductance, because the
+* output common mode reaches the input pair through C1.
+* 40 uA
+XMc0 cmtail ibias avss avss sg13_lv_nmos w=32u l=1u ng=8 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+* large for a small common-mode offset
+XMc1 cmctl cmsense cmtail avss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMc2 cmref vcm cmtail avss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* short diode keeps the cmctl pole far above the common-mode crossover
+XMc3 cmctl cmctl avdd avdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMc4 cmref cmref avdd avdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* slow common-mode integrator
+* Integrates the remaining common-mode error on Cslow and trims the fold
+* current through M3s and M4s. Its zero sits a decade below the
+* crossover of the fast loop.
+* 5 uA
+XMs0 cmstail ibias avss avss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* long for offset, this pair sets the DC common mode
+XMs1 cmslow cmsense cmstail avss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMs2 cmsref vcm cmstail avss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* mirror load for gain
+XMs3 cmslow cmsref avdd avdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs4 cmsref cmsref avdd avdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 2 pF to avdd, so that the trim sources start off
+XCslow cmslow avdd cap_cmim w=36.5u l=36.5u
 
 .ends integrator1_ota
 

@@ -71,5 +71,7 @@ XMcb4 ilad vcasp pb4d avdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=3
 * vcm divider
 XRv1 avdd vcm avss rppd w=0.5u l=192.3u b=0 m=1
 XRv2 vcm avss avss rppd w=0.5u l=192.3u b=0 m=1
-XCv vcm avss cap_cmim w=51.6u l=51.6u
+* split to both rails so vcm follows avdd/2 through the supply ramp
+XCv1 vcm avss cap_cmim w=25.8u l=25.8u
+XCv2 avdd vcm cap_cmim w=25.8u l=25.8u
 .ends reference
