@@ -13,8 +13,8 @@ XMD vbn vbn 0 0 sg13_lv_nmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68
 vclock clock 0 pulse(0 {dvdd} 2n 100p 100p 7.7125n 15.625n)
 rclock clock clk 200
 
-* differential ramp -25 mV to +25 mV and back, 0.25 mV per clock period
-vramp ramp 0 pwl(0 -0.025 20n -0.025 3145n 0.025 3200n 0.025 6325n -0.025 6400n -0.025)
+* differential ramp -20 mV to +20 mV and back, 0.5 mV per clock period
+vramp ramp 0 pwl(0 -0.02 50n -0.02 1300n 0.02 1350n 0.02 2600n -0.02 2650n -0.02)
 vmid mid 0 {vdd/2}
 eplus sourcep mid ramp 0 0.5
 eminus sourcen mid ramp 0 -0.5
@@ -31,14 +31,15 @@ XDUT inp inn clk outp outn vbn avdd 0 dvdd 0 comparator
 cloadp outp 0 3f
 cloadn outn 0 3f
 
-.tran 20p 6400n
+.tran 50p 2650n
 .control
+set num_threads=1
 save v(outp) v(ramp) v(clk)
 run
 let half = dvdd/2
 meas tran t_rise when v(outp)=half rise=1 td=100n
-meas tran t_fall when v(outp)=half fall=1 td=3200n
-if ( t_rise < 100n ) | ( t_rise > 3200n ) | ( t_fall < 3200n )
+meas tran t_fall when v(outp)=half fall=1 td=1325n
+if ( t_rise < 100n ) | ( t_rise > 1325n ) | ( t_fall < 1325n )
   echo "error: no trip found"
   quit 1
 end

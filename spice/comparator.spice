@@ -1,13 +1,14 @@
-* Clocked comparator: resistor-loaded preamplifier, StrongARM latch, NAND set-reset latch
+* Clocked comparator: resistor-loaded preamplifier, StrongARM latch, set-reset latch
 
 .subckt comparator inp inn clk outp outn vbn avdd avss dvdd dvss
 
 * preamplifier
 XMT tail vbn avss avss sg13_lv_nmos w=28u l=1u ng=4 as=9.52p ad=9.52p ps=56.68u pd=56.68u
 * 4x the quantizer bias diode for 40 uA, gm/ID 18 leaves it saturated at 0.14 V
-XMI1 pren inp tail avss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMI2 prep inn tail avss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* 8 um2 each for 2 mV sigma, gm/ID 20 keeps Vgs near 0.4 V at vcm 0.54 V
+XMI1 pren inp tail avss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMI2 prep inn tail avss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* gm/ID 20 keeps Vgs near 0.42 V at vcm 0.54 V. 4 um2 trades offset (2.8 mV sigma)
+* against input capacitance, which loads ladder taps of up to 21 kOhm.
 XRL1 avdd pren avss rppd w=0.5u l=38.6u b=0 m=1
 XRL2 avdd prep avss rppd w=0.5u l=38.6u b=0 m=1
 * 20 kOhm loads give a gain near 8 and hold the latch inputs near 0.65 V at 1.08 V
@@ -29,15 +30,25 @@ XMR3 diffp clk dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 XMR4 diffn clk dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * internal nodes are reset as well to erase the last decision
 
+* latch buffers
+XMBPN setp latp dvss dvss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBPP setp latp dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBNN setn latn dvss dvss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBNP setn latn dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* minimum inverters, always in the same state when the latch fires
+* The set-reset latch hangs on these buffers, not on the latch nodes. Its input capacitance
+* depends on the stored bit and loaded the latch unevenly, which gave 5 mV of hysteresis.
+
 * set-reset latch
-XSR1 outp latp outn dvdd dvss comparator_nand
-XSR2 outn latn outp dvdd dvss comparator_nand
+XSR1 outp setn outn dvdd dvss comparator_nor
+XSR2 outn setp outp dvdd dvss comparator_nor
 
 .ends comparator
 
-.subckt comparator_nand y a b vdd vss
-XMPA y a vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.36u pd=2.36u
-XMPB y b vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.36u pd=2.36u
-XMNA y a mid vss sg13_lv_nmos w=0.84u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.36u pd=2.36u
-XMNB mid b vss vss sg13_lv_nmos w=0.84u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.36u pd=2.36u
-.ends comparator_nand
+.subckt comparator_nor y a b vdd vss
+XMPA mid a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPB y b mid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* series pair, twice the NMOS width
+XMNA y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends comparator_nor
