@@ -4,18 +4,21 @@ OTA2 loop gain in the second integrator
 .csparam vdd={vdd}
 
 * supplies and references
-Vavdd avdd 0 {vdd}
-Vcmsrc vcmsrc 0 {vdd/2}
+* flat until the start-up transient sets their ramps, so that a
+* transient operating point still sees the full supply
+Vavdd avdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+Vcmsrc vcmsrc 0 dc {vdd/2} pwl(0 {vdd/2} 1 {vdd/2})
 Rvcm vcmsrc vcm 1k
 Ibias 0 ibias 10u
 
 * controls at code 8, conversion
-Vhigh high 0 {vdd}
+Vhigh high 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 Rt3 high trim3 100
 Rt2 0 trim2 100
 Rt1 0 trim1 100
 Rt0 0 trim0 100
-Rrst 0 rst 100
+Vrst rstsrc 0 dc 0 pwl(0 0 1 0)
+Rrst rstsrc rst 100
 
 * inputs at vcm through the output resistance of OTA1
 Rsp vcmsrc inp 100
@@ -67,6 +70,12 @@ Icinjn 0 coutn dc 0 ac 0
 op
 let idd_ua = -i(vavdd) * 1e6
 echo "idd_ua = $&idd_ua"
+
+* input-referred offset, from the virtual grounds with the loop closed at DC
+let offset_mv = (v(vgp) - v(vgn)) * 1000
+echo "offset_mv = $&offset_mv"
+let cm_error_mv = ((v(outp)+v(outn))/2 - v(vcm))*1000
+echo "cm_error_mv = $&cm_error_mv"
 
 ac dec 40 10 10g
 alter vinjp acmag=0
@@ -132,6 +141,36 @@ echo "ugf_mhz = $&ugf_mhz"
 echo "cmfb_pm_deg = $&cmfb_pm_deg"
 echo "cmfb_ugf_mhz = $&cmfb_ugf_mhz"
 echo "gbw_mhz = $&gbw_mhz"
+
+* start-up from a 100 ns supply ramp, in conversion and then held in reset
+let half = vdd / 2
+alter @vavdd[pwl] = [ 0 0 100e-9 $&vdd ]
+alter @vhigh[pwl] = [ 0 0 100e-9 $&vdd ]
+alter @vcmsrc[pwl] = [ 0 0 100e-9 $&half ]
+set startup = 0
+foreach level 0 $&vdd
+  alter @vrst[pwl] = [ 0 0 100e-9 $level ]
+  tran 0.5n 2u
+  let cmerr = abs((v(outp) + v(outn)) / 2 - v(vcm))
+  let leave = 0
+  let final = 1e9
+  meas tran leave when cmerr=0.01 fall=last
+  meas tran final avg cmerr from=1.9u to=2u
+  if final = 1e9
+    echo "the start-up measure failed"
+    quit 1
+  end
+  if final > 0.01
+    echo "outputs locked away from vcm after start-up, rst at $level V"
+    quit 1
+  end
+  let settle = (leave - 100e-9) * 1e9
+  if settle > $startup
+    set startup = "$&settle"
+  end
+end
+let startup_ns = $startup
+echo "startup_ns = $&startup_ns"
 .endc
 
 .end

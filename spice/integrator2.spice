@@ -24,12 +24,16 @@ XM2 foldp inn tail avss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.6
 XM0 tail ibias avss avss sg13_lv_nmos w=48u l=1u ng=12 as=16.32p ad=16.32p ps=96.68u pd=96.68u
 
 * fold sources, fixed and common-mode controlled parts
-* long for flicker noise
-XM3 foldn vbp avdd avdd sg13_lv_pmos w=22u l=1u ng=2 as=7.48p ad=7.48p ps=44.68u pd=44.68u
-XM4 foldp vbp avdd avdd sg13_lv_pmos w=22u l=1u ng=2 as=7.48p ad=7.48p ps=44.68u pd=44.68u
-* carries the fold branch current
-XM3c foldn cmctl avdd avdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM4c foldp cmctl avdd avdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* long for flicker noise, 12 uA, below the fold sink current so that
+* outputs held low with the input pair off still pull o1 down
+XM3 foldn vbp avdd avdd sg13_lv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XM4 foldp vbp avdd avdd sg13_lv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+* short so that cmctl stays a fast node
+XM3c foldn cmctl avdd avdd sg13_lv_pmos w=6u l=0.3u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM4c foldp cmctl avdd avdd sg13_lv_pmos w=6u l=0.3u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* about 29 uA, gate held on cmctl through Cslow
+XM3s foldn cmslow avdd avdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM4s foldp cmslow avdd avdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * cascodes and fold sinks
 * gm/ID near 15
@@ -43,33 +47,54 @@ XM7 sinkn ibias avss avss sg13_lv_nmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=32.6
 XM8 sinkp ibias avss avss sg13_lv_nmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * class-A output stage
-* gm/ID near 12 for 0.15 V from the rail
-XM11 outp o1n avdd avdd sg13_lv_pmos w=100u l=0.5u ng=10 as=34p ad=34p ps=200.68u pd=200.68u
-XM12 outn o1p avdd avdd sg13_lv_pmos w=100u l=0.5u ng=10 as=34p ad=34p ps=200.68u pd=200.68u
+* short for a small gate load on o1, gm/ID near 11
+XM11 outp o1n avdd avdd sg13_lv_pmos w=52u l=0.26u ng=8 as=17.68p ad=17.68p ps=104.68u pd=104.68u
+XM12 outn o1p avdd avdd sg13_lv_pmos w=52u l=0.26u ng=8 as=17.68p ad=17.68p ps=104.68u pd=104.68u
 * mirror of the reference diode
 XM13 outp ibias avss avss sg13_lv_nmos w=140u l=1u ng=35 as=47.6p ad=47.6p ps=280.68u pd=280.68u
 XM14 outn ibias avss avss sg13_lv_nmos w=140u l=1u ng=35 as=47.6p ad=47.6p ps=280.68u pd=280.68u
 
 * Miller compensation
-* zero resistor near 1/gm of the output stage
-XRc1 outp zp avss rppd w=2u l=15.115u b=0 m=1
-XRc2 outn zn avss rppd w=2u l=15.115u b=0 m=1
-XCc1 o1n zp cap_cmim w=16.277u l=16.277u
-XCc2 o1p zn cap_cmim w=16.277u l=16.277u
+* Rc is near 7.8 kOhm, far above 1/gm of the output stage. The zero it
+* places near the loop crossover buys the phase margin at fast_cold.
+XRc1 outp zp avss rppd w=2u l=60u b=0 m=1
+XRc2 outn zn avss rppd w=2u l=60u b=0 m=1
+* 0.27 pF
+XCc1 o1n zp cap_cmim w=13.416u l=13.416u
+XCc2 o1p zn cap_cmim w=13.416u l=13.416u
 
-* common-mode sense and error amplifier
+* common-mode sense
 * about 100 kOhm, light next to the output load
 XRs1 senp cmsense avss rppd w=0.5u l=192.038u b=0 m=1
 XRs2 senn cmsense avss rppd w=0.5u l=192.038u b=0 m=1
 XCs1 senp cmsense cap_cmim w=11.494u l=11.494u
 XCs2 senn cmsense cap_cmim w=11.494u l=11.494u
-* 20 uA
-XMc0 cmtail ibias avss avss sg13_lv_nmos w=12u l=1u ng=3 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMc1 cmctl cmsense cmtail avss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMc2 cmref vcm cmtail avss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* diode sets the controlled fold sources
-XMc3 cmctl cmctl avdd avdd sg13_lv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMc4 cmref cmref avdd avdd sg13_lv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+
+* fast common-mode error amplifier
+* 17 uA
+XMc0 cmtail ibias avss avss sg13_lv_nmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* small and strongly inverted, sets the common-mode loop gain
+XMc1 cmctl cmsense cmtail avss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMc2 cmref vcm cmtail avss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* short diode keeps the cmctl pole high
+XMc3 cmctl cmctl avdd avdd sg13_lv_pmos w=6u l=0.3u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMc4 cmref cmref avdd avdd sg13_lv_pmos w=6u l=0.3u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* slow common-mode integrator
+* Integrates the remaining error on Cslow and trims M3s and M4s, so the
+* mirror errors leave no common-mode offset. Cslow hangs from cmctl, not
+* from a rail, so M3s and M4s start as mirrors of the error amplifier
+* diode and the integrator only has to trim a few tens of mV at power-up.
+* 4 uA
+XMs0 cmstail ibias avss avss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* long and narrow, a low gm keeps the integrator zero well below crossover
+XMs1 cmslow cmsense cmstail avss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs2 cmsref vcm cmstail avss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* mirror load at the density of M3s, so that cmsref sits near cmslow
+XMs3 cmslow cmsref avdd avdd sg13_lv_pmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs4 cmsref cmsref avdd avdd sg13_lv_pmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 1 pF
+XCslow cmslow cmctl cap_cmim w=25.82u l=25.82u
 
 .ends integrator2_ota
 
