@@ -6,12 +6,19 @@ DAC testbench: unit current, full scale, leakage, settling and output capacitanc
 * supplies
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
+Vavdd2 avdd2 0 {vdd}
+Vdvdd2 dvdd2 0 {dvdd}
+
+* bias currents from the reference
 Vbsup bsup 0 {vdd}
 Ibias bsup bias 10u
+Ibias2 bsup bias2 10u
 
 * outputs held at the integrators' virtual ground
 Vop outp 0 {vdd/2} ac 1
 Von outn 0 {vdd/2}
+Vop2 outp2 0 {vdd/2}
+Von2 outn2 0 {vdd/2}
 
 * thermometer inputs from the DAC latches, 200 ohm and 100 ps edges
 Vt0 t0s 0 dc 0 pwl(0 0 2n 0 2.1n {dvdd})
@@ -31,7 +38,9 @@ Rt6 t6s therm6 200
 Ven ens 0 dc {dvdd}
 Ren ens en 200
 
+* DAC1, and DAC2 on supplies of its own so that idd_ua stays DAC1's
 Xdac outp outn therm6 therm5 therm4 therm3 therm2 therm1 therm0 en bias avdd 0 dvdd 0 dac iu=7.14u
+Xdac2 outp2 outn2 therm6 therm5 therm4 therm3 therm2 therm1 therm0 en bias2 avdd2 0 dvdd2 0 dac iu=2.48u
 
 .control
 set noaskquit
@@ -42,11 +51,15 @@ set noaskquit
 * as a variable.
 op
 let i0 = i(von) - i(vop)
+let i0b = i(von2) - i(vop2)
 set i0 = "$&i0"
+set i0b = "$&i0b"
 alter vt0 dc = $&dlevel
 op
 let i1 = i(von) - i(vop)
+let i1b = i(von2) - i(vop2)
 set i1 = "$&i1"
+set i1b = "$&i1b"
 alter vt1 dc = $&dlevel
 alter vt2 dc = $&dlevel
 alter vt3 dc = $&dlevel
@@ -99,9 +112,15 @@ let settle_ns = (vecmax(late * time) - 2.05e-9) * 1e9
 let cm_ua = -(i(von) + i(vop))[npts - 1] * 1e6
 
 let iu_ua = ($i1 - $i0) / 2 * 1e6
+let iu2_ua = ($i1b - $i0b) / 2 * 1e6
 let fs_ua = $i7 * 1e6
 let unit_error_pct = (($i1 - $i0) / ($i7 - $i0) * 7 - 1) * 100
+if (iu_ua < 1) | (iu2_ua < 0.5) | (settle_ns < 0) | (settle_ns > 15)
+  echo "error: a DAC current or the step is missing"
+  quit 1
+end
 echo "iu_ua = $&iu_ua"
+echo "iu2_ua = $&iu2_ua"
 echo "fs_ua = $&fs_ua"
 echo "mid_ua = $mid_ua"
 echo "unit_error_pct = $&unit_error_pct"

@@ -37,12 +37,19 @@ l1n vg1n x1p 1e9
 l2p vg2p x2n 1e10
 l2n vg2n x2p 1e10
 
+* start the operating point with the loop filter at mid-supply
+.nodeset v(x1p)={vdd/2} v(x1n)={vdd/2} v(x2p)={vdd/2} v(x2n)={vdd/2} v(vg1p)={vdd/2} v(vg1n)={vdd/2} v(vg2p)={vdd/2} v(vg2n)={vdd/2}
+
 .control
 set num_threads=1
 op
 let x1_diff_mv = 1e3*(v(x1p) - v(x1n))
 let x2_diff_mv = 1e3*(v(x2p) - v(x2n))
-print x1_diff_mv x2_diff_mv
+print x1_diff_mv x2_diff_mv v(x1p) v(x2p) v(vg1p) v(vcm) v(iota1) v(idac1) i(viq)
+ac dec 2 1k 1meg
+let gain_db = db(mag(v(x2p)-v(x2n)))
+print gain_db db(mag(v(x1p)-v(x1n))) db(mag(v(inp)-v(inn))) db(mag(v(vg1p)-v(vg1n))) db(mag(v(x1p)))
+setplot op1
 noise v(x2p,x2n) vin dec 20 1k 1meg
 setplot noise2
 let vn_uvrms = 1e6*inoise_total

@@ -3,14 +3,15 @@ luzdeltasigma tone: supply ramp, trim search, then 160 cycles of a -6 dBFS 1 MHz
 .include $ROOT/spice/quantizer.spice
 .include $ROOT/spice/clock.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.options method=gear reltol=1e-4
+* reltol 1e-3 and KLU cut the CPU time per cycle by 2.8 against 1e-4 with the sparse solver
+.options method=gear reltol=1e-3 klu
 
 .param ts=15.625n
 .param vtrim=80.4m
 * -6 dBFS of 1.0 Vpp differential
 .param amp=0.2506
-.param tswitch=1525n
-.param tstop=4090n
+.param tswitch=1930n
+.param tstop=4500n
 
 * supplies, ramped from zero
 vavdd avdd_src 0 pwl(0 0 100n {vdd})
@@ -37,8 +38,9 @@ bdrvn inn_src 0 v = v(vcm) - 0.5*v(sig)
 rinp inp_src inp 10
 rinn inn_src inn 10
 
-* trim logic: rst_n, trim high from power-up, no stored code
-vrstn rstn 0 pwl(0 0 200n 0 200.1n {dvdd})
+* trim logic: trim high from power-up, no stored code. rst_n is released 500 ns after the ramp,
+* so the integrators' start-up in reset is seen before the search begins.
+vrstn rstn 0 pwl(0 0 600n 0 600.1n {dvdd})
 vtrimmode trim 0 pwl(0 0 100n {dvdd})
 vload load 0 0
 vcodein codein 0 0
@@ -60,13 +62,13 @@ cdone done 0 5f
 .csparam vdd={vdd}
 .control
 set num_threads=1
-save v(avdd) v(dvdd) v(clk_logic) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(lrst2) v(done)
+save v(avdd) v(dvdd) v(clk_logic) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(lrst2) v(lsearch) v(done)
 + v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(lcode3) v(lcode2) v(lcode1) v(lcode0)
-tran 50p $&tstop 0 200p
+tran 50p $&tstop 0 1n
 rusage trantime
 set wr_singlescale
 set wr_vecnames
-wrdata tone_waves.txt v(avdd) v(clk_logic) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(lrst2) v(done) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(lcode3) v(lcode2) v(lcode1) v(lcode0)
+wrdata tone_waves.txt v(avdd) v(clk_logic) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(lrst2) v(lsearch) v(done) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(lcode3) v(lcode2) v(lcode1) v(lcode0)
 echo vdd_v = $&vdd
 .endc
 .end

@@ -3,7 +3,8 @@ luzdeltasigma trim: search through the trim logic, then R1 C1 at the final code 
 .include $ROOT/spice/quantizer.spice
 .include $ROOT/spice/clock.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.options method=gear reltol=1e-4
+* reltol 1e-3 and KLU cut the CPU time per cycle by 2.8 against 1e-4 with the sparse solver
+.options method=gear reltol=1e-3 klu
 
 .param ts=15.625n
 .param vtrim=80.4m
@@ -72,7 +73,7 @@ cdac_n rcvgn 0 0.3p
 .control
 set num_threads=1
 save v(lcode3) v(lcode2) v(lcode1) v(lcode0) v(done) v(avdd)
-tran 50p $&tstop 0 200p
+tran 50p $&tstop 0 1n
 let half = vdd/2
 meas tran tdone when v(done)=$&half rise=1
 meas tran b3 find v(lcode3) at=$&tstop

@@ -14,7 +14,7 @@ CM_TOLERANCE = 0.010
 
 
 def measure(waves_path, log_path):
-    columns = read_wrdata(waves_path, ["v(avdd)", "v(clk_logic)", "v(vcm)", "v(lrst2)", "v(done)"]
+    columns = read_wrdata(waves_path, ["v(avdd)", "v(clk_logic)", "v(vcm)", "v(lrst2)", "v(lsearch)"]
                           + bench.OUTPUTS + bench.DOUT + [f"v(lcode{k})" for k in range(4)])
     vdd = columns["v(avdd)"].max()
     threshold = vdd / 2
@@ -23,9 +23,9 @@ def measure(waves_path, log_path):
     amplitude = one_bin_amplitude(codes, TONE_PERIODS)
 
     ramp = rising_edges(columns["time"], columns["v(avdd)"], 0.9 * vdd)
-    done = rising_edges(columns["time"], columns["v(done)"], threshold)
-    if len(ramp) == 0 or len(done) == 0:
-        raise MeasurementError("the supply ramp or the end of the search is missing")
+    search = rising_edges(columns["time"], columns["v(lsearch)"], threshold)
+    if len(ramp) == 0 or len(search) == 0:
+        raise MeasurementError("the supply ramp or the start of the search is missing")
 
     code = sum(1 << k for k in range(4) if columns[f"v(lcode{k})"][-1] > threshold)
     cpu = bench.transient_cpu_seconds(log_path)
@@ -33,7 +33,7 @@ def measure(waves_path, log_path):
     return {
         "level_dbfs": level_dbfs(amplitude, bench.LEVELS / 2),
         "headroom_mv": bench.headroom_mv(columns, edges[0], edges[-1]),
-        "startup_ns": bench.settling_ns(columns, ramp[0], done[0], CM_TOLERANCE),
+        "startup_ns": bench.settling_ns(columns, ramp[0], search[0], CM_TOLERANCE),
         "trim_code": code,
         "cpu_s_per_cycle": cpu / cycles,
         "cpu_s": cpu,

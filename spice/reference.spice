@@ -57,7 +57,14 @@ XMcb0 vpb vcasp pb0d avdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32
 XRpb1 avdd pb1s avss rppd w=2u l=46u b=0 m=1
 XMpb1 pb1d vpb pb1s avdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 XMcb1 s vcasp pb1d avdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
-XRref s avss avss rppd w=2u l=192u b=0 m=1
+* Rref: seven of the ladder's unit resistors in series, so the ladder's I R stays 2/7 of vref over process
+XRref1 s r1 avss rppd w=1u l=13.63u b=0 m=1
+XRref2 r1 r2 avss rppd w=1u l=13.63u b=0 m=1
+XRref3 r2 r3 avss rppd w=1u l=13.63u b=0 m=1
+XRref4 r3 r4 avss rppd w=1u l=13.63u b=0 m=1
+XRref5 r4 r5 avss rppd w=1u l=13.63u b=0 m=1
+XRref6 r5 r6 avss rppd w=1u l=13.63u b=0 m=1
+XRref7 r6 avss avss rppd w=1u l=13.63u b=0 m=1
 XRpb2 avdd pb2s avss rppd w=2u l=46u b=0 m=1
 XMpb2 pb2d vpb pb2s avdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 XMcb2 idac1 vcasp pb2d avdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u

@@ -18,6 +18,7 @@ def bench_waves(codes, release_cycle=20, ramp=100e-9, points_per_cycle=8, output
     release = (release_cycle - 0.75) * TS
     columns["v(lrst2)"] = np.where(time < release, VDD, 0.0)
     columns["v(done)"] = np.where(time < release - 4 * TS, 0.0, VDD)
+    columns["v(lsearch)"] = np.where((time > 150e-9) & (time < release - 4 * TS), VDD, 0.0)
     columns["v(vcm)"] = np.full_like(time, VDD / 2)
     for k in range(4):
         columns[f"v(lcode{k})"] = np.full_like(time, VDD if k == 3 else 0.0)
