@@ -1,4 +1,4 @@
-DAC testbench: unit current, full scale, leakage, settling and output capacitance
+DAC testbench: unit current, full scale, leakage, settling, output capacitance and enable
 .csparam vdd={vdd}
 .csparam dlevel={dvdd}
 .options method=gear reltol=1e-4
@@ -35,7 +35,8 @@ Rt3 t3s therm3 200
 Rt4 t4s therm4 200
 Rt5 t5s therm5 200
 Rt6 t6s therm6 200
-Ven ens 0 dc {dvdd}
+* en low from 30 ns to 1030 ns, for the enable transient only
+Ven ens 0 dc {dvdd} pwl(0 {dvdd} 30n {dvdd} 30.1n 0 1030n 0 1030.1n {dvdd})
 Ren ens en 200
 
 * DAC1, and DAC2 on supplies of its own so that idd_ua stays DAC1's
@@ -80,6 +81,14 @@ alter vt6 dc = $&dlevel
 op
 let i7 = i(von) - i(vop)
 set i7 = "$&i7"
+let ip7 = i(vop)
+let in7 = i(von)
+let ip7b = i(vop2)
+let in7b = i(von2)
+set ip7 = "$&ip7"
+set in7 = "$&in7"
+set ip7b = "$&ip7b"
+set in7b = "$&in7b"
 
 * leakage with the DAC disabled, at codes 7 and 0
 alter ven dc = 0
@@ -110,13 +119,27 @@ let tol = 0.01 * abs(ifinal - idiff[0])
 let late = abs(idiff - ifinal) gt tol
 let settle_ns = (vecmax(late * time) - 2.05e-9) * 1e9
 let cm_ua = -(i(von) + i(vop))[npts - 1] * 1e6
+set settle_ns = "$&settle_ns"
+set cm_ua = "$&cm_ua"
+
+* enable at code 7
+* Each output must come within 1 % of its own current at code 7 (op above)
+* after en rises, and below 0.1 % of a unit after en falls. Times count from
+* the midpoint of the en edge.
+tran 1n 1.2u
+let late_on = (time gt 1030.05e-9) * (((abs(i(vop) - $ip7) gt 0.01 * abs($ip7)) + (abs(i(von) - $in7) gt 0.01 * abs($in7)) + (abs(i(vop2) - $ip7b) gt 0.01 * abs($ip7b)) + (abs(i(von2) - $in7b) gt 0.01 * abs($in7b))) gt 0)
+let en_on_ns = (vecmax(late_on * time) - 1030.05e-9) * 1e9
+let iu1 = ($i1 - $i0) / 2
+let iu2 = ($i1b - $i0b) / 2
+let late_off = (time gt 30.05e-9) * (time lt 1030e-9) * (((abs(i(vop)) gt 0.001 * iu1) + (abs(i(von)) gt 0.001 * iu1) + (abs(i(vop2)) gt 0.001 * iu2) + (abs(i(von2)) gt 0.001 * iu2)) gt 0)
+let en_off_ns = (vecmax(late_off * time) - 30.05e-9) * 1e9
 
 let iu_ua = ($i1 - $i0) / 2 * 1e6
 let iu2_ua = ($i1b - $i0b) / 2 * 1e6
 let fs_ua = $i7 * 1e6
 let unit_error_pct = (($i1 - $i0) / ($i7 - $i0) * 7 - 1) * 100
-if (iu_ua < 1) | (iu2_ua < 0.5) | (settle_ns < 0) | (settle_ns > 15)
-  echo "error: a DAC current or the step is missing"
+if (iu_ua < 1) | (iu2_ua < 0.5) | ($settle_ns < 0) | ($settle_ns > 15) | (en_on_ns < 0) | (en_off_ns < 0)
+  echo "error: a DAC current, the step or the enable edge is missing"
   quit 1
 end
 echo "iu_ua = $&iu_ua"
@@ -125,9 +148,11 @@ echo "fs_ua = $&fs_ua"
 echo "mid_ua = $mid_ua"
 echo "unit_error_pct = $&unit_error_pct"
 echo "off_na = $off_na"
-echo "settle_ns = $&settle_ns"
+echo "settle_ns = $settle_ns"
 echo "cout_ff = $cout_ff"
 echo "idd_ua = $idd_ua"
-echo "cm_ua = $&cm_ua"
+echo "cm_ua = $cm_ua"
+echo "en_on_ns = $&en_on_ns"
+echo "en_off_ns = $&en_off_ns"
 .endc
 .end

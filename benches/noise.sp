@@ -1,8 +1,12 @@
 luzdeltasigma noise: loop filter and both DACs at a fixed code, input-referred from 1 kHz to 1 MHz
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* The loop is open here, so both integrators are held at DC by bench inductors across their
-* feedback branches. They resonate with C1 and C2 below 100 Hz and are noiseless.
+* The loop is open here, so each integrator is held at DC by a noiseless bench resistor across its
+* feedback branch. Bench current sources null the DC current that the DACs' half-unit imbalance and
+* the offsets leave in those resistors, found while the first resistor is raised in steps to 400 MOhm
+* (a pole at 85 Hz with C1). The second stays at 1 MOhm, because with more the first stage's
+* residual offset rails the second. Noise injected at either virtual ground sees the same transfer
+* as the input, so the smaller second-stage impedance changes only OTA2's referred noise, by about 1 %.
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vvref vref_src 0 0.25
@@ -11,9 +15,9 @@ iibias avdd ibias 10u
 
 * input: one source between inp and inn around vcm, so inoise is input-referred
 einn inn 0 vcm 0 1
-vin inp inn dc 71.43m ac 1
+vin inp inn dc 0 ac 1
 
-* DAC code 4 of 7 units on outp; the input of +delta/2 cancels its half-unit imbalance
+* DAC code 4 of 7 units on outp
 vth_on thon 0 {dvdd}
 vth_off thoff 0 0
 vcode8 c3 0 {dvdd}
@@ -25,31 +29,57 @@ xint2 x1p x1n vg2p vg2n x2p x2n x2p x2n c3 zero zero zero zero vcm iota2 avdd 0 
 xdac1 vg1p vg1n thoff thoff thoff thon thon thon thon thon idac1 avdd 0 dvdd 0 dac iu=7.14u
 xdac2 vg2p vg2n thoff thoff thoff thon thon thon thon thon idac2 avdd 0 dvdd 0 dac iu=2.48u
 
-* bench loads in place of the quantizer and ladder bias inputs
+* quantizer and ladder bias inputs, and the quantizer's load on x2
 viq iq 0 0.4
 vilad ilad 0 0.4
 cq_p x2p 0 0.15p
 cq_n x2n 0 0.15p
 
-* DC paths across C1 and across C2 with Rz
-l1p vg1p x1n 1e9
-l1n vg1n x1p 1e9
-l2p vg2p x2n 1e10
-l2n vg2n x2p 1e10
-
-* start the operating point with the loop filter at mid-supply
-.nodeset v(x1p)={vdd/2} v(x1n)={vdd/2} v(x2p)={vdd/2} v(x2n)={vdd/2} v(vg1p)={vdd/2} v(vg1n)={vdd/2} v(vg2p)={vdd/2} v(vg2n)={vdd/2}
+* DC paths and their nulling currents
+rdc1p vg1p x1n 100k noisy=0
+rdc1n vg1n x1p 100k noisy=0
+rdc2p vg2p x2n 100k noisy=0
+rdc2n vg2n x2p 100k noisy=0
+inull1p 0 vg1p dc 0
+inull1n 0 vg1n dc 0
+inull2p 0 vg2p dc 0
+inull2n 0 vg2n dc 0
 
 .control
 set num_threads=1
+let r2dc = 1e6
+alter rdc2p resistance = 1e6
+alter rdc2n resistance = 1e6
+foreach r1dc 1e5 1e6 1e7 1e8 4e8
+  alter rdc1p resistance = $r1dc
+  alter rdc1n resistance = $r1dc
+  repeat 4
+    op
+    let n1p = (v(vg1p) - v(x1n))/$r1dc
+    let n1n = (v(vg1n) - v(x1p))/$r1dc
+    let n2p = (v(vg2p) - v(x2n))/r2dc
+    let n2n = (v(vg2n) - v(x2p))/r2dc
+    let a1p = @inull1p[dc] - n1p
+    let a1n = @inull1n[dc] - n1n
+    let a2p = @inull2p[dc] - n2p
+    let a2n = @inull2n[dc] - n2n
+    alter inull1p dc = $&a1p
+    alter inull1n dc = $&a1n
+    alter inull2p dc = $&a2p
+    alter inull2n dc = $&a2n
+    destroy all
+  end
+end
 op
 let x1_diff_mv = 1e3*(v(x1p) - v(x1n))
 let x2_diff_mv = 1e3*(v(x2p) - v(x2n))
-print x1_diff_mv x2_diff_mv v(x1p) v(x2p) v(vg1p) v(vcm) v(iota1) v(idac1) i(viq)
-ac dec 2 1k 1meg
-let gain_db = db(mag(v(x2p)-v(x2n)))
-print gain_db db(mag(v(x1p)-v(x1n))) db(mag(v(inp)-v(inn))) db(mag(v(vg1p)-v(vg1n))) db(mag(v(x1p)))
-setplot op1
+let x1_cm_v = 0.5*(v(x1p) + v(x1n))
+let x2_cm_v = 0.5*(v(x2p) + v(x2n))
+print x1_diff_mv x2_diff_mv x1_cm_v x2_cm_v
+if abs(x1_diff_mv) > 50 or abs(x2_diff_mv) > 50
+  echo noise bench: the loop filter did not settle near its balance point
+  quit 1
+end
 noise v(x2p,x2n) vin dec 20 1k 1meg
 setplot noise2
 let vn_uvrms = 1e6*inoise_total
