@@ -10,8 +10,8 @@ luzdeltasigma tone: supply ramp, trim search, then 160 cycles of a -6 dBFS 1 MHz
 .param vtrim=80.4m
 * -6 dBFS of 1.0 Vpp differential
 .param amp=0.2506
-.param tswitch=1930n
-.param tstop=4500n
+.param tswitch=2430n
+.param tstop=5000n
 
 * supplies, ramped from zero
 vavdd avdd_src 0 pwl(0 0 100n {vdd})
@@ -38,9 +38,9 @@ bdrvn inn_src 0 v = v(vcm) - 0.5*v(sig)
 rinp inp_src inp 10
 rinn inn_src inn 10
 
-* trim logic: trim high from power-up, no stored code. rst_n is released 500 ns after the ramp,
-* so the integrators' start-up in reset is seen before the search begins.
-vrstn rstn 0 pwl(0 0 600n 0 600.1n {dvdd})
+* trim logic: trim high from power-up, no stored code. rst_n is released 1 us after the ramp,
+* so the integrators' start-up in reset is seen whole before the search begins.
+vrstn rstn 0 pwl(0 0 1100n 0 1100.1n {dvdd})
 vtrimmode trim 0 pwl(0 0 100n {dvdd})
 vload load 0 0
 vcodein codein 0 0

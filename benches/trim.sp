@@ -80,11 +80,11 @@ meas tran b3 find v(lcode3) at=$&tstop
 meas tran b2 find v(lcode2) at=$&tstop
 meas tran b1 find v(lcode1) at=$&tstop
 meas tran b0 find v(lcode0) at=$&tstop
-let s3 = vdd*(b3 > half)
-let s2 = vdd*(b2 > half)
-let s1 = vdd*(b1 > half)
-let s0 = vdd*(b0 > half)
-let code = 8*(b3 > half) + 4*(b2 > half) + 2*(b1 > half) + (b0 > half)
+let s3 = vdd*(b3 gt half)
+let s2 = vdd*(b2 gt half)
+let s1 = vdd*(b1 gt half)
+let s0 = vdd*(b0 gt half)
+let code = 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
 let search_ns = tdone*1e9
 echo code = $&code
 print search_ns

@@ -61,19 +61,25 @@ def headroom_mv(columns, start, stop):
     return 1e3 * worst
 
 
-def settling_ns(columns, start, stop, tolerance):
-    """Time after start at which both integrator common modes stay within tolerance of vcm."""
+def settling_ns(columns, start, stop, tolerance, period=15.625e-9):
+    """Time after start at which both integrator common modes, averaged over a clock period, stay
+    within tolerance of vcm. The averaging removes the clock's own ripple."""
     time = columns["time"]
-    window = (time >= start) & (time <= stop)
-    if window.sum() < 2:
-        raise MeasurementError("no waveform points in the start-up window")
-    vcm = columns["v(vcm)"][window]
+    if stop - start < 2 * period:
+        raise MeasurementError("the start-up window is shorter than two clock periods")
+    step = period / 64
+    grid = np.arange(start, stop, step)
+    width = int(round(period / step))
+    kernel = np.ones(width) / width
+    vcm = np.interp(grid, time, columns["v(vcm)"])
     last_outside = start
     for first, second in (OUTPUTS[:2], OUTPUTS[2:]):
-        common = 0.5 * (columns[first][window] + columns[second][window])
-        outside = np.nonzero(np.abs(common - vcm) > tolerance)[0]
+        common = 0.5 * (np.interp(grid, time, columns[first]) + np.interp(grid, time, columns[second]))
+        error = np.convolve(common - vcm, kernel, mode="valid")
+        outside = np.nonzero(np.abs(error) > tolerance)[0]
         if len(outside):
-            if outside[-1] == window.sum() - 1:
+            if outside[-1] == len(error) - 1:
                 raise MeasurementError("an integrator common mode had not settled by the end of the window")
-            last_outside = max(last_outside, time[window][outside[-1] + 1])
+            # a period-long average ending at grid[index + width - 1]
+            last_outside = max(last_outside, grid[outside[-1] + width])
     return 1e9 * (last_outside - start)

@@ -62,7 +62,15 @@ def test_startup_waits_for_the_later_common_mode(first_late):
     outputs = {"v(xdut.x1p)": one, "v(xdut.x1n)": one, "v(xdut.x2p)": two, "v(xdut.x2n)": two}
     columns = bench_waves(np.full(40, 3), outputs=outputs)
     settled = bench.settling_ns(columns, 90e-9, 500e-9, 0.01)
-    assert settled == pytest.approx(210.0, abs=TS / 8 * 1e9 + 1e-6)
+    # the later step is at 300 ns; a period-long average of a 100 mV step falls under 10 mV 0.9 Ts later
+    assert settled == pytest.approx(210.0 + 0.9 * TS * 1e9, abs=TS / 8 * 1e9)
+
+
+def test_clock_ripple_is_averaged_out():
+    base = bench_waves(np.full(40, 3))
+    ripple = VDD / 2 + 0.03 * np.sin(2 * np.pi * base["time"] / TS)
+    columns = bench_waves(np.full(40, 3), outputs={"v(xdut.x2p)": ripple, "v(xdut.x2n)": ripple})
+    assert bench.settling_ns(columns, 90e-9, 500e-9, 0.01) == 0.0
 
 
 def test_unsettled_common_mode_fails():
