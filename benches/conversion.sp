@@ -7,11 +7,12 @@ luzdeltasigma conversion: stored code 8 loaded after power-up, then a long -3 dB
 .options method=gear reltol=1e-3 klu
 
 .param ts=15.625n
-* -3 dBFS of 1.0 Vpp differential, 5 periods in 1024 cycles
+* -3 dBFS of 1.0 Vpp differential, 3 periods in the record. The record is 512 cycles because the
+* tone bench measured 3.9 s of CPU a cycle at tt, above the 2 s that allows 1024.
 .param amp=0.3540
-.param fin={5/(1024*ts)}
+.param record=512
+.param fin={3/(record*ts)}
 .param settle=32
-.param record=1024
 .param tstop={280n + (settle + record + 2)*ts}
 
 * supplies, ramped from zero

@@ -3,10 +3,11 @@ luzdeltasigma noise: loop filter and both DACs at a fixed code, input-referred f
 
 * The loop is open here, so each integrator is held at DC by a noiseless bench resistor across its
 * feedback branch. Bench current sources null the DC current that the DACs' half-unit imbalance and
-* the offsets leave in those resistors, found while the first resistor is raised in steps to 400 MOhm
-* (a pole at 85 Hz with C1). The second stays at 1 MOhm, because with more the first stage's
-* residual offset rails the second. Noise injected at either virtual ground sees the same transfer
-* as the input, so the smaller second-stage impedance changes only OTA2's referred noise, by about 1 %.
+* the offsets leave in those resistors, found while the first resistor is raised in steps to 10 MOhm.
+* The second stays at 100 kOhm, because with more the first stage's residual offset rails it.
+* Noise injected at either virtual ground sees the same transfer as the input, so these resistors
+* change only the referred noise of the OTAs and of the second stage, and only upwards: below
+* 3.4 kHz the first stage's gain is held at 1000, so stage-2 noise counts more there than in the loop.
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vvref vref_src 0 0.25
@@ -45,15 +46,14 @@ inull1n 0 vg1n dc 0
 inull2p 0 vg2p dc 0
 inull2n 0 vg2n dc 0
 
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15
 .control
 set num_threads=1
-let r2dc = 1e6
-alter rdc2p resistance = 1e6
-alter rdc2n resistance = 1e6
-foreach r1dc 1e5 1e6 1e7 1e8 4e8
+let r2dc = 1e5
+foreach r1dc 1e5 1e6 1e7
   alter rdc1p resistance = $r1dc
   alter rdc1n resistance = $r1dc
-  repeat 4
+  repeat 3
     op
     let n1p = (v(vg1p) - v(x1n))/$r1dc
     let n1n = (v(vg1n) - v(x1p))/$r1dc

@@ -1,4 +1,4 @@
-luzdeltasigma trim: search through the trim logic, then R1 C1 at the final code from an AC run
+luzdeltasigma trim: search through the trim logic, then R1 C1 at the final code from a ramp
 .include $ROOT/spice/luzdeltasigma.spice
 .include $ROOT/spice/quantizer.spice
 .include $ROOT/spice/clock.spice
@@ -8,7 +8,8 @@ luzdeltasigma trim: search through the trim logic, then R1 C1 at the final code 
 
 .param ts=15.625n
 .param vtrim=80.4m
-.param tstop=1700n
+.param trel=1600n
+.param tstop=1830n
 
 * supplies, ramped from zero
 vavdd avdd_src 0 pwl(0 0 100n {vdd})
@@ -50,18 +51,17 @@ alogic [dclk drstn dtrim dload dci3 dci2 dci1 dci0 dcomp] [dc3 dc2 dc1 dc0 dsear
 alevels [dc3 dc2 dc1 dc0 dsearch drst1 drst2 ddacen ddone] [lcode3 lcode2 lcode1 lcode0 lsearch lrst1 lrst2 ldacen done] tolevels
 cdone done 0 5f
 
-* copy of the first integrator for the AC measurement, code set after the search
-vrc3 rc3 0 0
-vrc2 rc2 0 0
-vrc1 rc1 0 0
-vrc0 rc0 0 0
+* copy of the first integrator at the code the search found, in conversion (half step connected).
+* It is released from reset after the search and integrates the same DC input, so R1 C1 comes from
+* its ramp. An AC run after the search would restart the co-simulated logic.
 vrcoff rcoff 0 0
+vrcrst rcrst 0 pwl(0 {dvdd} {trel} {dvdd} {trel+0.1n} 0)
+brcp rcinp 0 v = v(vcm) + 0.5*{vtrim}
+brcn rcinn 0 v = v(vcm) - 0.5*{vtrim}
+irc avdd rcbias pwl(0 0 100n 10u)
+xrc rcinp rcinn rcvgp rcvgn rcoutp rcoutn rcoutp rcoutn lcode3 lcode2 lcode1 lcode0 rcoff rcrst vcm rcbias avdd 0 integrator1
+* next-stage loads: R21 into a virtual ground near vcm, DAC1 output capacitance
 ercm rcm 0 vcm 0 1
-vacp rcinp rcm dc 0 ac 0.5
-vacn rcinn rcm dc 0 ac -0.5
-irc avdd rcbias 10u
-xrc rcinp rcinn rcvgp rcvgn rcoutp rcoutn rcoutp rcoutn rc3 rc2 rc1 rc0 rcoff rcoff vcm rcbias avdd 0 integrator1
-* next-stage loads: R21 into a virtual ground, DAC1 output capacitance
 rload_p rcoutp rcm 13k
 rload_n rcoutn rcm 13k
 cdac_p rcvgp 0 0.3p
@@ -70,34 +70,29 @@ cdac_n rcvgn 0 0.3p
 .csparam tstop={tstop}
 .csparam vdd={vdd}
 .csparam ts={ts}
+.csparam trel={trel}
+.csparam vtrim={vtrim}
 .control
 set num_threads=1
-save v(lcode3) v(lcode2) v(lcode1) v(lcode0) v(done) v(avdd)
+save v(lcode3) v(lcode2) v(lcode1) v(lcode0) v(done) v(rcoutp) v(rcoutn)
 tran 50p $&tstop 0 1n
+rusage trantime
 let half = vdd/2
 meas tran tdone when v(done)=$&half rise=1
 meas tran b3 find v(lcode3) at=$&tstop
 meas tran b2 find v(lcode2) at=$&tstop
 meas tran b1 find v(lcode1) at=$&tstop
 meas tran b0 find v(lcode0) at=$&tstop
-let s3 = vdd*(b3 gt half)
-let s2 = vdd*(b2 gt half)
-let s1 = vdd*(b1 gt half)
-let s0 = vdd*(b0 gt half)
+let t1 = trel + 20e-9
+let t2 = trel + 220e-9
+meas tran out1 find v(rcoutp,rcoutn) at=$&t1
+meas tran out2 find v(rcoutp,rcoutn) at=$&t2
 let code = 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
 let search_ns = tdone*1e9
-echo code = $&code
-print search_ns
-alter vrc3 dc = $&s3
-alter vrc2 dc = $&s2
-alter vrc1 dc = $&s1
-alter vrc0 dc = $&s0
-ac lin 1 1meg 1meg
-let gain = mag(v(rcoutp) - v(rcoutn))
-let rc = 1/(2*pi*1e6*gain[0])
+let rc = vtrim*(t2 - t1)/(out2 - out1)
 let rc_ns = rc*1e9
 let rc_error_pct = 100*(rc/(3*ts) - 1)
-print rc_ns
-print rc_error_pct
+echo code = $&code
+print search_ns rc_ns rc_error_pct
 .endc
 .end

@@ -92,8 +92,9 @@ XMs2 cmsref vcm cmstail avss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16
 * mirror load for gain
 XMs3 cmslow cmsref avdd avdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMs4 cmsref cmsref avdd avdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2 pF to avdd, so that the trim sources start off
-XCslow cmslow avdd cap_cmim w=36.5u l=36.5u
+* 2 pF hung from cmctl, so the trim sources start as mirrors of the error
+* amplifier diode and need not slew at power-up
+XCslow cmslow cmctl cap_cmim w=36.5u l=36.5u
 
 .ends integrator1_ota
 
