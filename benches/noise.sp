@@ -3,11 +3,11 @@ luzdeltasigma noise: loop filter and both DACs at a fixed code, input-referred f
 
 * The loop is open here, so each integrator is held at DC by a noiseless bench resistor across its
 * feedback branch. Bench current sources null the DC current that the DACs' half-unit imbalance and
-* the offsets leave in those resistors, found while the first resistor is raised in steps to 10 MOhm.
+* the offsets leave in those resistors, found while the first resistor is raised in steps to 1 MOhm.
 * The second stays at 100 kOhm, because with more the first stage's residual offset rails it.
 * Noise injected at either virtual ground sees the same transfer as the input, so these resistors
 * change only the referred noise of the OTAs and of the second stage, and only upwards: below
-* 3.4 kHz the first stage's gain is held at 1000, so stage-2 noise counts more there than in the loop.
+* 34 kHz the first stage's gain is held at 100, so stage-2 noise counts more there than in the loop.
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vvref vref_src 0 0.25
@@ -46,11 +46,11 @@ inull1n 0 vg1n dc 0
 inull2p 0 vg2p dc 0
 inull2n 0 vg2n dc 0
 
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+.options reltol=1e-5 vntol=1e-9 abstol=1e-15
 .control
 set num_threads=1
 let r2dc = 1e5
-foreach r1dc 1e5 1e6 1e7
+foreach r1dc 1e5 1e6
   alter rdc1p resistance = $r1dc
   alter rdc1n resistance = $r1dc
   repeat 3

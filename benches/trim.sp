@@ -85,8 +85,9 @@ meas tran b1 find v(lcode1) at=$&tstop
 meas tran b0 find v(lcode0) at=$&tstop
 let t1 = trel + 20e-9
 let t2 = trel + 220e-9
-meas tran out1 find v(rcoutp,rcoutn) at=$&t1
-meas tran out2 find v(rcoutp,rcoutn) at=$&t2
+let rcdiff = v(rcoutp) - v(rcoutn)
+meas tran out1 find rcdiff at=$&t1
+meas tran out2 find rcdiff at=$&t2
 let code = 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
 let search_ns = tdone*1e9
 let rc = vtrim*(t2 - t1)/(out2 - out1)

@@ -8,8 +8,11 @@ with any residual current, and nulling currents found by iteration did not conve
 with the default tolerances, because an error of 0.6 mV at a virtual ground is multiplied by the
 stage's DC gain.
 
-Fix: noiseless bench resistors are raised in steps (100 kOhm, 1 MOhm, 10 MOhm across C1, 100 kOhm
-across C2 with Rz), with the nulling currents found again at each step, and the operating point is
-solved with reltol 1e-6. The bench checks that both outputs end within 50 mV of balance. Below 3.4 kHz the
-first stage's gain is held at 1000 instead of growing, so the second stage's noise is counted high there,
-which errs on the safe side.
+Fix: noiseless bench resistors of 1 MOhm across C1 and 100 kOhm across C2 with Rz, reached in steps
+(100 kOhm first), with the nulling currents found again at each step and the operating point solved
+with reltol 1e-5. Steps to 10 MOhm and 400 MOhm did not converge even at reltol 1e-6 and took over ten
+minutes. The bench checks that both outputs end within 50 mV of balance. Noise injected at either
+virtual ground sees the same transfer as the input, so the resistors change only the referred noise of
+the OTAs and of the second stage, and only upwards: below 34 kHz the first stage's gain is held at 100,
+so the second stage's noise counts more there than in the closed loop. The poles of these resistors
+lie at 34 kHz and 3 MHz, not below 100 Hz as planned, and the figure is conservative for that reason.
