@@ -13,7 +13,7 @@ luzdeltasigma conversion: stored code 8 loaded after power-up, then a long -3 dB
 .param record=512
 .param fin={3/(record*ts)}
 .param settle=32
-.param tstop={280n + (settle + record + 2)*ts}
+.param tstop={1180n + (settle + record + 2)*ts}
 
 * supplies, ramped from zero
 vavdd avdd_src 0 pwl(0 0 100n {vdd})
@@ -33,14 +33,15 @@ vclk clk_src 0 pulse(0 {dvdd} 5n 100p 100p {ts/2-100p} {ts})
 rclk clk_src clk 50
 
 * input tone from the bench driver
-vtone sig 0 sin(0 {amp} {fin} 150n)
+vtone sig 0 sin(0 {amp} {fin} 1000n)
 bdrvp inp_src 0 v = v(vcm) + 0.5*v(sig)
 bdrvn inn_src 0 v = v(vcm) - 0.5*v(sig)
 rinp inp_src inp 10
 rinn inn_src inn 10
 
-* trim logic: no search, stored code 8 loaded after reset
-vrstn rstn 0 pwl(0 0 200n 0 200.1n {dvdd})
+* trim logic: no search, stored code 8 loaded after reset. rst_n is released 1 us after the ramp,
+* when the reference has settled, so the loop starts with its full DAC currents.
+vrstn rstn 0 pwl(0 0 1100n 0 1100.1n {dvdd})
 vtrimmode trim 0 0
 vload load 0 pwl(0 0 100n {dvdd})
 vcodein3 codein3 0 pwl(0 0 100n {dvdd})

@@ -8,17 +8,17 @@ XMTN trimb trim dvss dvss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 XMTP trimb trim dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input switch, OTA2 in conversion and OTA1 in trim
-XMS2PN x2p trimb ladderp avss sg13_lv_nmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMS2PP x2p trim ladderp avdd sg13_lv_pmos w=32u l=0.13u ng=8 as=10.9p ad=10.9p ps=64.68u pd=64.68u
-XMS2NN x2n trimb laddern avss sg13_lv_nmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMS2NP x2n trim laddern avdd sg13_lv_pmos w=32u l=0.13u ng=8 as=10.9p ad=10.9p ps=64.68u pd=64.68u
-XMS1PN x1p trim ladderp avss sg13_lv_nmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMS1PP x1p trimb ladderp avdd sg13_lv_pmos w=32u l=0.13u ng=8 as=10.9p ad=10.9p ps=64.68u pd=64.68u
-XMS1NN x1n trim laddern avss sg13_lv_nmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMS1NP x1n trimb laddern avdd sg13_lv_pmos w=32u l=0.13u ng=8 as=10.9p ad=10.9p ps=64.68u pd=64.68u
-* A string that loses headroom near an outer trip point sends its missing current (up to 4 uA)
-* through the switch. Mid-rail on-resistance is 265 Ohm at tt but 2.6 kOhm at slow_cold, where
-* both gates see only 0.54 V.
+XMS2PN x2p trimb ladderp avss sg13_lv_nmos w=32u l=0.13u ng=8 as=10.9p ad=10.9p ps=64.68u pd=64.68u
+XMS2PP x2p trim ladderp avdd sg13_lv_pmos w=64u l=0.13u ng=16 as=21.8p ad=21.8p ps=128.7u pd=128.7u
+XMS2NN x2n trimb laddern avss sg13_lv_nmos w=32u l=0.13u ng=8 as=10.9p ad=10.9p ps=64.68u pd=64.68u
+XMS2NP x2n trim laddern avdd sg13_lv_pmos w=64u l=0.13u ng=16 as=21.8p ad=21.8p ps=128.7u pd=128.7u
+XMS1PN x1p trim ladderp avss sg13_lv_nmos w=32u l=0.13u ng=8 as=10.9p ad=10.9p ps=64.68u pd=64.68u
+XMS1PP x1p trimb ladderp avdd sg13_lv_pmos w=64u l=0.13u ng=16 as=21.8p ad=21.8p ps=128.7u pd=128.7u
+XMS1NN x1n trim laddern avss sg13_lv_nmos w=32u l=0.13u ng=8 as=10.9p ad=10.9p ps=64.68u pd=64.68u
+XMS1NP x1n trimb laddern avdd sg13_lv_pmos w=64u l=0.13u ng=16 as=21.8p ad=21.8p ps=128.7u pd=128.7u
+* A clamped string end lets up to 6 uA cross the switch near the outer trip points. Mid-rail
+* on-resistance is about 130 Ohm at tt and 1.3 kOhm at slow_cold, where both gates see only
+* 0.54 V, and the width was doubled for it (1 mV less at the outer thresholds, slow_cold).
 
 * preamplifier bias
 XMB ibias ibias avss avss sg13_lv_nmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
