@@ -34,9 +34,15 @@ Vmq iq oq 0
 XMq oq oq 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Vlad ilad 0 0.45
 
-* copy of Rref, to read Iref from v(s) at this corner and temperature
+* copy of Rref (seven ladder units), to read Iref from v(s) at this corner and temperature
 Vrc rc 0 0.25
-XRc rc 0 0 rppd w=2u l=192u b=0 m=1
+XRc1 rc rc1 0 rppd w=1u l=13.63u b=0 m=1
+XRc2 rc1 rc2 0 rppd w=1u l=13.63u b=0 m=1
+XRc3 rc2 rc3 0 rppd w=1u l=13.63u b=0 m=1
+XRc4 rc3 rc4 0 rppd w=1u l=13.63u b=0 m=1
+XRc5 rc4 rc5 0 rppd w=1u l=13.63u b=0 m=1
+XRc6 rc5 rc6 0 rppd w=1u l=13.63u b=0 m=1
+XRc7 rc6 0 0 rppd w=1u l=13.63u b=0 m=1
 
 .control
 set noaskquit
@@ -70,13 +76,15 @@ set comp_pct = "$&comp_pct"
 * loop gain
 * vref reaches the amplifier's other input straight and s feeds back with
 * unity gain, so the closed-loop response H = s/vref gives the loop gain as
-* T = H/(1-H). The ugf measure fails when T never crosses unity.
+* T = H/(1-H). The ugf measure fails when T never crosses unity. The first crossing is the loop's:
+* far above it, feed-through from vref to s makes the computed T climb back near 0 dB (at fast_cold
+* around 1 GHz, with -345 deg), which is not loop gain.
 ac dec 50 1k 1g
 let h = v(xref.s) / v(vref)
 let t = h / (1 - h)
 let tmag = abs(t)
 let tph = cph(t) * 180 / pi
-meas ac ugf_hz when tmag=1 cross=last
+meas ac ugf_hz when tmag=1 cross=1
 meas ac phase_deg find tph at=ugf_hz
 let ugf_mhz = ugf_hz / 1e6
 let pm_deg = 180 + phase_deg

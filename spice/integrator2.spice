@@ -93,8 +93,8 @@ XMs2 cmsref vcm cmstail avss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=
 * mirror load at the density of M3s, so that cmsref sits near cmslow
 XMs3 cmslow cmsref avdd avdd sg13_lv_pmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMs4 cmsref cmsref avdd avdd sg13_lv_pmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 1 pF
-XCslow cmslow cmctl cap_cmim w=25.82u l=25.82u
+* 0.5 pF, for common-mode settling within 230 ns at slow_hot
+XCslow cmslow cmctl cap_cmim w=18.26u l=18.26u
 
 .ends integrator2_ota
 

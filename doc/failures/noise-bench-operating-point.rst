@@ -11,7 +11,7 @@ stage's DC gain.
 Fix: noiseless bench resistors of 1 MOhm across C1 and 100 kOhm across C2 with Rz, reached in steps
 (100 kOhm first), with the nulling currents found again at each step and the operating point solved
 with reltol 1e-5. Steps to 10 MOhm and 400 MOhm did not converge even at reltol 1e-6 and took over ten
-minutes. The bench checks that both outputs end within 50 mV of balance. Noise injected at either
+minutes. The bench checks that both outputs end within 150 mV of balance, well inside their linear range (the operating point is found to a few millivolts at tt and up to 80 mV at slow_hot). Noise injected at either
 virtual ground sees the same transfer as the input, so the resistors change only the referred noise of
 the OTAs and of the second stage, and only upwards: below 34 kHz the first stage's gain is held at 100,
 so the second stage's noise counts more there than in the closed loop. The poles of these resistors
