@@ -4,7 +4,7 @@ luzdeltasigma conversion: stored code 8 loaded after power-up, then a long -3 dB
 .include $ROOT/spice/clock.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * reltol 1e-3 and KLU cut the CPU time per cycle by 2.8 against 1e-4 with the sparse solver
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-3 klu rshunt=1e12
 
 .param ts=15.625n
 * -3 dBFS of 1.0 Vpp differential, 3 periods in the record. The record is 512 cycles because the
@@ -12,7 +12,7 @@ luzdeltasigma conversion: stored code 8 loaded after power-up, then a long -3 dB
 .param amp=0.3540
 .param record=512
 .param fin={3/(record*ts)}
-.param settle=32
+.param settle=128
 .param tstop={1180n + (settle + record + 2)*ts}
 
 * supplies, ramped from zero

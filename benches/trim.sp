@@ -4,7 +4,7 @@ luzdeltasigma trim: search through the trim logic, then R1 C1 at the final code 
 .include $ROOT/spice/clock.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * reltol 1e-3 and KLU cut the CPU time per cycle by 2.8 against 1e-4 with the sparse solver
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-3 klu rshunt=1e12
 
 .param ts=15.625n
 .param vtrim=80.4m

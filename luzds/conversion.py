@@ -9,7 +9,7 @@ from .waves import MeasurementError, read_wrdata, rising_edges
 
 SAMPLE_RATE = 64e6
 BAND = 1e6
-SETTLE = 32
+SETTLE = 128
 SHORTEST = 512
 
 

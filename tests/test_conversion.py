@@ -21,7 +21,7 @@ def modulator_codes(count, amplitude, periods):
 
 
 def test_ideal_modulator_record(tmp_path):
-    codes = modulator_codes(32 + 1024, 0.7071 * 3.5, 5)
+    codes = modulator_codes(conversion.SETTLE + 1024, 0.7071 * 3.5, 5)
     write_waves(tmp_path / "conversion_waves.txt", bench_waves(codes))
     write_log(tmp_path / "run.log", 2100.0)
     figures = conversion.measure(tmp_path / "conversion_waves.txt", tmp_path / "run.log")

@@ -33,10 +33,18 @@ integrator reaches the top threshold (3Δ) at the 16th cycle.
 
 ## Results
 
-Figures are from transistor-level schematics (no layout yet) in ngspice with the kit's models, made by
-`signoff run signoff/luzdeltasigma.toml`, except where a row says otherwise.
+Every figure below comes from transistor-level schematics (no layout is drawn yet) simulated in ngspice
+with the kit's models and junction areas, through `signoff`. Two kinds of run made them. Run A is a whole
+`signoff run signoff/luzdeltasigma.toml` on commit 842db03. Runs B are `signoff sim` of single benches
+on later commits (named in the table), made after the reference bench, the noise bench, OTA2's
+common-mode integrator and the quantizer changed. CI repeats all of them. "Worst" is the worst corner
+of the four locked corners (tt, slow_cold, slow_hot, fast_cold).
 
 RESULTS_TABLE
+
+Not met or not built yet, as listed in `signoff/pending`: the transistor SNDR at typical (59.2 dB
+against 68 dB), the real-number model and its two rows, the trim logic's own bench and flow, and the
+layout of integrator1. The model, logic and layout rows come with the next steps of the design.
 
 ## Set up and run
 
