@@ -1,6 +1,7 @@
 """Shared parts of the transient benches' post-processing."""
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,19 @@ def run_dir():
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is not set")
     return Path(folder)
+
+
+def post(bench_name, waves_name, measure):
+    """Run a bench's measurement on its run folder and print the figures; 1 when it cannot measure."""
+    try:
+        folder = run_dir()
+        figures = measure(folder / waves_name, folder / "run.log")
+    except MeasurementError as error:
+        print(f"{bench_name}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def transient_cpu_seconds(log_path):

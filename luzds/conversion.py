@@ -51,15 +51,7 @@ def measure(waves_path, log_path):
 
 
 def main():
-    folder = bench.run_dir()
-    try:
-        figures = measure(folder / "conversion_waves.txt", folder / "run.log")
-    except MeasurementError as error:
-        print(f"conversion: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.post("conversion", "conversion_waves.txt", measure)
 
 
 if __name__ == "__main__":

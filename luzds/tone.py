@@ -41,15 +41,7 @@ def measure(waves_path, log_path):
 
 
 def main():
-    folder = bench.run_dir()
-    try:
-        figures = measure(folder / "tone_waves.txt", folder / "run.log")
-    except MeasurementError as error:
-        print(f"tone: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.post("tone", "tone_waves.txt", measure)
 
 
 if __name__ == "__main__":

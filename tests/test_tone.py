@@ -92,3 +92,19 @@ def test_missing_waveform_file_fails(tmp_path):
     write_log(tmp_path / "run.log")
     with pytest.raises(MeasurementError, match="missing"):
         tone.measure(tmp_path / "tone_waves.txt", tmp_path / "run.log")
+
+
+def test_post_prints_figures_and_fails_without_input(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert tone.main() == 1
+    assert "waveform file is missing" in capsys.readouterr().err
+    codes = np.full(160, 3)
+    write_waves(tmp_path / "tone_waves.txt", bench_waves(codes))
+    write_log(tmp_path / "run.log", 261.0)
+    assert tone.main() == 0
+    assert "headroom_mv = " in capsys.readouterr().out
+
+
+def test_post_without_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert tone.main() == 1
