@@ -8,8 +8,8 @@ luzdeltasigma trim: search through the trim logic, then R1 C1 at the final code 
 
 .param ts=15.625n
 .param vtrim=80.4m
-.param trel=1600n
-.param tstop=1830n
+.param trel=2500n
+.param tstop=2730n
 
 * supplies, ramped from zero
 vavdd avdd_src 0 pwl(0 0 100n {vdd})
@@ -34,7 +34,8 @@ bdrvn inn_src 0 v = v(vcm) - 0.5*{vtrim}
 rinp inp_src inp 10
 rinn inn_src inn 10
 
-vrstn rstn 0 pwl(0 0 200n 0 200.1n {dvdd})
+* rst_n is released 1 us after the ramp, once the reference and both common-mode loops have settled
+vrstn rstn 0 pwl(0 0 1100n 0 1100.1n {dvdd})
 vtrimmode trim 0 pwl(0 0 100n {dvdd})
 vload load 0 0
 vcodein codein 0 0
