@@ -40,11 +40,36 @@ on later commits (named in the table), made after the reference bench, the noise
 common-mode integrator and the quantizer changed. CI repeats all of them. "Worst" is the worst corner
 of the four locked corners (tt, slow_cold, slow_hot, fast_cold).
 
-RESULTS_TABLE
+| Row (figure) | Limit | tt | slow_cold | slow_hot | fast_cold | Made by |
+|---|---|---|---|---|---|---|
+| Peak SNDR, model (`model.sndr_db`) | ≥ 68 dB | | | | | not built: the real-number model comes later |
+| Input-referred noise, 1 kHz to 1 MHz (`noise.vn_uvrms`, .noise estimate) | ≤ 60 µVrms (stretch 45) | 41.9 | 40.4 | 48.3 | 36.4 | runs B, noise bench of 1e57575 |
+| RC error after trim (`trim.rc_error_pct`) | ±6 % | -2.61 (code 6) | -1.35 (code 1) | -1.98 (code 0) | -0.48 (code 15) | runs B, trim bench of a9770c0 |
+| OTA1 DC gain (`ota1.gain_db`) | ≥ 60 dB | 76.0 | 77.6 | 72.6 | 78.4 | run A |
+| OTA1 phase margin (`ota1.pm_deg`) | ≥ 55° | 76.5 | 80.5 | 80.2 | 70.9 | run A |
+| OTA1 gain, 20 mismatch samples a corner | ≥ 60 dB | | | 72.3 (least) | | run A |
+| OTA1 phase margin, 20 mismatch samples a corner | ≥ 55° | | | | 69.2 (least) | run A |
+| OTA1 common-mode loop margin (`ota1.cmfb_pm_deg`) | ≥ 45° | 53.6 | 59.8 | 57.1 | 49.0 | run A |
+| OTA2 phase margin (`ota2.pm_deg`) | ≥ 55° | 68.0 | 69.7 | 75.6 | 61.1 | runs B, integrator2 of 1e57575 |
+| OTA2 common-mode loop margin (`ota2.cmfb_pm_deg`) | ≥ 45° | 54.9 | 56.6 | 54.6 | 50.6 | runs B, integrator2 of 1e57575 |
+| Reference loop margin (`reference.pm_deg`) | ≥ 45° | 74.3 | 77.2 | 78.6 | 67.2 | runs B, reference bench of 1e57575 |
+| Comparator decision, 5 mV overdrive (`quantizer.resolve_ns`) | ≤ 7.81 ns | 0.32 | 0.57 | 0.56 | 0.21 | runs B, quantizer of e7f8cfb |
+| Comparator rising trip, 3σ of 30 samples (`comparator_offset.trip_rise_mv`) | ±15 mV | | 11.0 | | | run A |
+| Comparator falling trip, 3σ of 30 samples (`comparator_offset.trip_fall_mv`) | ±15 mV | | 10.1 | | | run A |
+| Integrator headroom, -6 dBFS tone (`tone.headroom_mv`) | ≥ 150 mV | 243 | 262 | 185 | 371 | runs B, tone bench of 1e57575 |
+| Tone level, one-bin DFT (`tone.level_dbfs`) | -6.5 to -5.5 dBFS | -5.91 | -5.79 | -5.80 | -5.92 | runs B, tone bench of 1e57575 |
+| Tone against the model (`tone.model_error_db`) | ±0.5 dB | | | | | not built: waits for the model |
+| Common-mode start-up (`tone.startup_ns`) | ≤ 400 ns | 134 | 235 | 156 | 104 | runs B, tone bench of 1e57575 |
+| SNDR, transistors, -3 dBFS (`conversion.sndr_db`) | ≥ 68 dB | 71.2 | | | | run B, conversion bench of 3fe3e32 (512 cycles from the 128th after release, 2.9 s of CPU a cycle) |
+| Supply power while converting (`conversion.power_mw`) | ≤ 3.6 mW | 2.37 | | | | run B, conversion bench of 3fe3e32 (512 cycles from the 128th after release, 2.9 s of CPU a cycle) |
+| Trim logic bench, reset test, flow (`logic.*`, `flow.*`) | 0 failures, 0 unknowns, no violation, slack ≥ 0 | | | | | not built yet |
 
-Not met or not built yet, as listed in `signoff/pending`: the transistor SNDR at typical (59.2 dB
-against 68 dB), the real-number model and its two rows, the trim logic's own bench and flow, and the
-layout of integrator1. The model, logic and layout rows come with the next steps of the design.
+Not built yet, and listed in `signoff/pending`: the real-number model and its two rows, the trim
+logic's own bench and flow, and the layout of integrator1. The stretch rows are printed and gate
+nothing: the noise stretch (45 uVrms) is missed at slow_hot (48.3). The trim codes are those that the
+search found, and the RC error is measured after the search on a copy of the first integrator at that
+code (the trim bench). Power is the mean from avdd and dvdd over the record, with the bench's 10 uA
+ibias; the trim logic runs in Icarus and draws no simulated power.
 
 ## Set up and run
 
