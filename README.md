@@ -37,8 +37,8 @@ Every figure below comes from transistor-level schematics (no layout is drawn ye
 with the kit's models and junction areas, through `signoff`. Two kinds of run made them. Run A is a whole
 `signoff run signoff/luzdeltasigma.toml` on commit 842db03. Runs B are `signoff sim` of single benches
 on later commits (named in the table), made after the reference bench, the noise bench, OTA2's
-common-mode integrator and the quantizer changed. CI repeats all of them. "Worst" is the worst corner
-of the four locked corners (tt, slow_cold, slow_hot, fast_cold).
+common-mode integrator and the quantizer changed. CI repeats all of them at the four locked corners
+(tt, slow_cold, slow_hot, fast_cold).
 
 | Row (figure) | Limit | tt | slow_cold | slow_hot | fast_cold | Made by |
 |---|---|---|---|---|---|---|
@@ -56,10 +56,10 @@ of the four locked corners (tt, slow_cold, slow_hot, fast_cold).
 | Comparator decision, 5 mV overdrive (`quantizer.resolve_ns`) | ≤ 7.81 ns | 0.32 | 0.57 | 0.56 | 0.21 | runs B, quantizer of e7f8cfb |
 | Comparator rising trip, 3σ of 30 samples (`comparator_offset.trip_rise_mv`) | ±15 mV | | 11.0 | | | run A |
 | Comparator falling trip, 3σ of 30 samples (`comparator_offset.trip_fall_mv`) | ±15 mV | | 10.1 | | | run A |
-| Integrator headroom, -6 dBFS tone (`tone.headroom_mv`) | ≥ 150 mV | 243 | 262 | 185 | 371 | runs B, tone bench of 1e57575 |
-| Tone level, one-bin DFT (`tone.level_dbfs`) | -6.5 to -5.5 dBFS | -5.91 | -5.79 | -5.80 | -5.92 | runs B, tone bench of 1e57575 |
+| Integrator headroom, -6 dBFS tone (`tone.headroom_mv`) | ≥ 150 mV | 243 | 262 | 185 | 371 | runs B, tone bench of 3fe3e32 |
+| Tone level, one-bin DFT (`tone.level_dbfs`) | -6.5 to -5.5 dBFS | -5.91 | -5.79 | -5.80 | -5.92 | runs B, tone bench of 3fe3e32 |
 | Tone against the model (`tone.model_error_db`) | ±0.5 dB | | | | | not built: waits for the model |
-| Common-mode start-up (`tone.startup_ns`) | ≤ 400 ns | 134 | 235 | 156 | 104 | runs B, tone bench of 1e57575 |
+| Common-mode start-up (`tone.startup_ns`) | ≤ 400 ns | 134 | 235 | 156 | 104 | runs B, tone bench of 3fe3e32 |
 | SNDR, transistors, -3 dBFS (`conversion.sndr_db`) | ≥ 68 dB | 71.2 | | | | run B, conversion bench of 3fe3e32 (512 cycles from the 128th after release, 2.9 s of CPU a cycle) |
 | Supply power while converting (`conversion.power_mw`) | ≤ 3.6 mW | 2.37 | | | | run B, conversion bench of 3fe3e32 (512 cycles from the 128th after release, 2.9 s of CPU a cycle) |
 | Trim logic bench, reset test, flow (`logic.*`, `flow.*`) | 0 failures, 0 unknowns, no violation, slack ≥ 0 | | | | | not built yet |
@@ -70,6 +70,30 @@ nothing: the noise stretch (45 uVrms) is missed at slow_hot (48.3). The trim cod
 search found, and the RC error is measured after the search on a copy of the first integrator at that
 code (the trim bench). Power is the mean from avdd and dvdd over the record, with the bench's 10 uA
 ibias; the trim logic runs in Icarus and draws no simulated power.
+
+## Trim and the stored code
+
+After reset the code is 8 and both integrators are held in reset, with both DACs off, until a code is
+applied. A search is started by holding `trim` high. Each bit, MSB first, resets C1 for 4 cycles,
+releases it, and keeps the bit when the top comparator's decision at the 16th rising edge (read at the
+17th) says that integrator 1 passed 3Δ, so a search takes 84 cycles. The half-step capacitor (1.5 % of
+C1) is disconnected during the search, which centres the residual. The tester must start the search
+after the supplies and biases have settled (the benches wait 1 us after the supply ramp).
+
+A part that was trimmed once keeps its code outside the IP, and after every power-up the code is loaded
+with `load` while `trim` is low. The integrators are then released 4 cycles later.
+
+| Port of `trim_search` | Direction | Function |
+|---|---|---|
+| clk, rst_n | input | clock, asynchronous reset (code 8, integrators held) |
+| trim | input | high starts a search |
+| load, code_in[3:0] | input | load a stored code when trim is low |
+| comp_top | input | top comparator (dout6), valid after the falling edge |
+| code[3:0] | output | code applied to both integrators |
+| search | output | high during the search: half step off, quantizer on integrator 1 |
+| rst_int1, rst_int2 | output | integrator resets |
+| dac_en | output | both DACs on |
+| done | output | search finished |
 
 ## Set up and run
 
