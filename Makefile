@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CORNERS := tt slow_cold slow_hot fast_cold
 
-.PHONY: all tables rtl test signoff check tone tone-corners conversion trim noise blocks clean
+.PHONY: all tables rtl test signoff check tone-corners conversion blocks clean
 
 all: rtl
 
@@ -35,15 +35,6 @@ sim-%: rtl
 
 blocks: rtl
 	@for bench in ota1 ota2 reference dac quantizer noise; do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
-
-trim: rtl
-	signoff sim $(CONFIG) trim --corner $(CORNER)
-
-noise: rtl
-	signoff sim $(CONFIG) noise --corner $(CORNER)
-
-tone: rtl
-	signoff sim $(CONFIG) tone --corner $(CORNER)
 
 tone-corners: rtl
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) tone --corner $$corner || exit 1; done
