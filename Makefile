@@ -1,11 +1,26 @@
-# luzdeltasigma: tables, logic build, measurement tests and sign-off
+# luzdeltasigma: tables, logic build, layout, measurement tests and sign-off
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/luzdeltasigma.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CORNERS := tt slow_cold slow_hot fast_cold
 
-.PHONY: all tables rtl test signoff check tone-corners conversion blocks clean
+.PHONY: help all tables rtl layout test signoff check tone-corners conversion blocks crossed \
+	trim-mismatch clean
+
+help:
+	@echo "make check            the README's test command: pytest, then signoff run on every configuration"
+	@echo "make conversion       the modulator converting at typical: bitstream SNDR and power"
+	@echo "make sim-BENCH        one bench at one corner, e.g. make sim-ota1 CORNER=slow_cold"
+	@echo "make blocks           the block benches at CORNER"
+	@echo "make tone-corners     the tone bench at the four signoff corners"
+	@echo "make crossed          each block's shortest bench at the crossed corners (sweeps/crossed.toml)"
+	@echo "make trim-mismatch    20 mismatch samples of the trim search, and its drift over temperature"
+	@echo "make layout           build/gds/integrator1.gds"
+	@echo "make rtl              the trim logic for the co-simulation"
+	@echo "make tables           the gm/ID tables from ngspice sweeps"
+	@echo "make test             the measurement tests"
 
 all: rtl
 
@@ -26,8 +41,6 @@ signoff: rtl
 
 # the README's test command
 check: rtl test signoff
-	@echo "Open rows (signoff/pending):"
-	@cat signoff/pending
 
 # one bench at one corner: make sim-ota1 CORNER=slow_cold
 sim-%: rtl
@@ -41,6 +54,12 @@ tone-corners: rtl
 
 conversion: rtl
 	signoff sim $(CONFIG) conversion --corner tt
+
+crossed: rtl
+	signoff run sweeps/crossed.toml
+
+trim-mismatch: rtl
+	signoff run sweeps/trim.toml
 
 clean:
 	rm -rf build spec

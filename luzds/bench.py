@@ -44,6 +44,33 @@ def transient_cpu_seconds(log_path):
     return float(found[-1])
 
 
+def printed_settings(log_path, names):
+    """Settings that a deck echoes as 'name = value' lines, by name."""
+    log_path = Path(log_path)
+    if not log_path.is_file():
+        raise MeasurementError(f"{log_path}: simulator log is missing")
+    text = log_path.read_text()
+    settings = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = ([0-9.eE+-]+)\s*$", text, re.M)
+        if not found:
+            raise MeasurementError(f"{log_path}: the deck did not print {name}")
+        settings[name] = float(found[-1])
+    return settings
+
+
+def ramp_time_constant(columns, plus, minus, drive, start, stop):
+    """Time constant of an integrator under a DC drive, from the rise of its differential output."""
+    time = columns["time"]
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError("the ramp window lies outside the waveforms")
+    output = columns[plus] - columns[minus]
+    rise = np.interp(stop, time, output) - np.interp(start, time, output)
+    if rise <= 0:
+        raise MeasurementError(f"{plus} less {minus} did not rise in the ramp window")
+    return drive * (stop - start) / rise
+
+
 def conversion_edges(columns, cycles, threshold):
     """Rising clock edges of the conversion phase, which starts when the second integrator's reset ends."""
     releases = falling_edges(columns["time"], columns["v(lrst2)"], threshold)

@@ -2,6 +2,7 @@
 """gm/ID tables of sg13_lv_nmos and sg13_lv_pmos from ngspice DC sweeps at the locked corners."""
 import argparse
 import csv
+import math
 import os
 import shutil
 import subprocess
@@ -59,16 +60,31 @@ def run_one(device, corner, length_um, workdir):
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
     result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=env,
                             capture_output=True, text=True, timeout=600)
+    try:
+        if result.returncode != 0:
+            raise ValueError(f"ngspice exited with {result.returncode}")
+        return parse_rows(result.stdout, corner, length_um)
+    except ValueError as error:
+        sys.exit(f"gm/ID sweep failed: {device} {corner} L={length_um}u: {error}\n"
+                 f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
+
+
+def parse_rows(stdout, corner, length_um):
+    """Table rows from the sweep's 'row VGS IDS GM GDS CGG' lines, one for every gate voltage."""
     rows = []
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         if not line.startswith("row "):
             continue
-        vgs, ids, gm, gds, cgg = (float(x) for x in line.split()[1:])
+        fields = line.split()[1:]
+        if len(fields) != 5:
+            raise ValueError(f"unparsed line: {line!r}")
+        vgs, ids, gm, gds, cgg = (float(x) for x in fields)
         ids, gm, gds, cgg = abs(ids), abs(gm), abs(gds), abs(cgg)
-        rows.append([corner, length_um, vgs, VDS, ids * 1e6, gm / ids, gm / gds,
-                     gm / (2 * 3.141592653589793 * cgg) / 1e9])
-    if result.returncode != 0 or len(rows) != len(VGS_STEPS):
-        sys.exit(f"gm/ID sweep failed: {device} {corner} L={length_um}u\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+        if min(ids, gm, gds, cgg) <= 0:
+            raise ValueError(f"a zero current, conductance or capacitance: {line!r}")
+        rows.append([corner, length_um, vgs, VDS, ids * 1e6, gm / ids, gm / gds, gm / (2 * math.pi * cgg) / 1e9])
+    if [row[2] for row in rows] != VGS_STEPS:
+        raise ValueError(f"{len(rows)} rows for {len(VGS_STEPS)} gate voltages")
     return rows
 
 

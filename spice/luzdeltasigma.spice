@@ -2,7 +2,7 @@
 * The trim logic (rtl/trim_search.sv) sits beside this cell in the benches. Its outputs arrive on the
 * logic_* ports and are buffered here by kit cells, so no ideal source drives an analog block.
 .subckt luzdeltasigma inp inn vcm vref ibias clk clk_logic
-+ logic_code3 logic_code2 logic_code1 logic_code0 logic_search logic_rst1 logic_rst2 logic_dac_en
++ logic_code3 logic_code2 logic_code1 logic_code0 logic_search logic_measure logic_rst1 logic_rst2 logic_dac_en
 + dout6 dout5 dout4 dout3 dout2 dout1 dout0 avdd avss dvdd dvss
 
 * bias and common mode
@@ -18,8 +18,8 @@ xint2 x1p x1n vg2p vg2n x2p x2n x2p x2n code3 code2 code1 code0 rst2 vcm iota2 a
 xdac1 vg1p vg1n dout6 dout5 dout4 dout3 dout2 dout1 dout0 dac_en idac1 avdd avss dvdd dvss dac iu=7.14u
 xdac2 vg2p vg2n dout6 dout5 dout4 dout3 dout2 dout1 dout0 dac_en idac2 avdd avss dvdd dvss dac iu=2.48u
 
-* quantizer, input switched to OTA1 during the search
-xquant x2p x2n x1p x1n search clk_quantizer dout6 dout5 dout4 dout3 dout2 dout1 dout0 iq ilad avdd avss dvdd dvss quantizer
+* quantizer, input switched to OTA1 during the search and the verify step
+xquant x2p x2n x1p x1n measure clk_quantizer dout6 dout5 dout4 dout3 dout2 dout1 dout0 iq ilad avdd avss dvdd dvss quantizer
 
 xclock clk clk_quantizer clk_logic dvdd dvss clock
 
@@ -29,6 +29,7 @@ xbc2 code2 logic_code2 dvdd dvss sg13g2_buf_1
 xbc1 code1 logic_code1 dvdd dvss sg13g2_buf_1
 xbc0 code0 logic_code0 dvdd dvss sg13g2_buf_1
 xbsearch search logic_search dvdd dvss sg13g2_buf_1
+xbmeasure measure logic_measure dvdd dvss sg13g2_buf_1
 xbrst1 rst1 logic_rst1 dvdd dvss sg13g2_buf_1
 xbrst2 rst2 logic_rst2 dvdd dvss sg13g2_buf_1
 xbdac dac_en logic_dac_en dvdd dvss sg13g2_buf_1

@@ -53,3 +53,25 @@ def test_garbled_file_fails(tmp_path):
     write_log(tmp_path / "run.log")
     with pytest.raises(MeasurementError):
         conversion.measure(tmp_path / "conversion_waves.txt", tmp_path / "run.log")
+
+
+def test_settling_cycles_stay_out_of_the_record(tmp_path):
+    # the loop starts overloaded at code 7; counted, those cycles would ruin the spectrum
+    codes = np.concatenate([np.full(conversion.SETTLE, 7), modulator_codes(1024, 0.7071 * 3.5, 5)])
+    write_waves(tmp_path / "conversion_waves.txt", bench_waves(codes))
+    write_log(tmp_path / "run.log")
+    figures = conversion.measure(tmp_path / "conversion_waves.txt", tmp_path / "run.log")
+    assert figures["record_cycles"] == 1024
+    assert 60 < figures["sndr_db"] < 85
+
+
+def test_missing_file_fails(tmp_path):
+    write_log(tmp_path / "run.log")
+    with pytest.raises(MeasurementError, match="missing"):
+        conversion.measure(tmp_path / "conversion_waves.txt", tmp_path / "run.log")
+
+
+def test_missing_log_fails(tmp_path):
+    write_waves(tmp_path / "conversion_waves.txt", bench_waves(modulator_codes(conversion.SETTLE + 512, 2.0, 5)))
+    with pytest.raises(MeasurementError, match="log is missing"):
+        conversion.measure(tmp_path / "conversion_waves.txt", tmp_path / "run.log")

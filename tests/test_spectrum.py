@@ -57,3 +57,25 @@ def test_one_bin_amplitude_and_level():
 def test_one_bin_rejects_impossible_period_count():
     with pytest.raises(MeasurementError):
         one_bin_amplitude(np.zeros(128), 64)
+
+
+def test_window_keeps_an_off_grid_out_of_band_tone_out_of_the_band():
+    # An unwindowed record leaks the large tone at bin 300.5 into every band bin.
+    codes = tone(5, 1.0) + tone(9, 1e-3, 0.3) + tone(13, 2e-3, 1.1) + tone(300.5, 1.0)
+    assert sndr_db(codes, FS, BAND) == pytest.approx(53.0103, abs=0.05)
+
+
+def test_spur_at_the_top_of_the_band_counts():
+    # bin 15 is 937.5 kHz, inside 1 MHz and outside half of it
+    assert sndr_db(tone(5, 1.0) + tone(15, 1e-3), FS, BAND) == pytest.approx(60.0, abs=0.01)
+
+
+def test_spur_just_above_the_band_does_not_count():
+    assert sndr_db(tone(5, 1.0) + tone(15, 1e-3) + tone(18, 1.0), FS, BAND) == pytest.approx(60.0, abs=0.01)
+
+
+def test_dc_and_its_bin_are_not_noise():
+    # A component at bin 1 leaks a quarter of its power into bin 2 through the window, and only that
+    # counts: noise = 1.5 (1e-3)^2 + (2e-3)^2 / 4 against a signal of 1.5.
+    codes = 0.8 + tone(5, 1.0) + tone(11, 1e-3) + tone(1, 2e-3)
+    assert sndr_db(codes, FS, BAND) == pytest.approx(10 * np.log10(1.5 / 2.5e-6), abs=0.01)

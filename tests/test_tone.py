@@ -1,9 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from luzds import bench, tone
 from luzds.waves import MeasurementError
-from synthetic import TS, VDD, bench_waves, write_log, write_waves
+from synthetic import TAU1, TAU2, TS, VC2, VDD, VTRIM, bench_waves, write_log, write_waves
+
+CASES = Path(__file__).parent / "cases"
 
 
 def sine_codes(count, amplitude_units, periods):
@@ -108,3 +112,73 @@ def test_post_prints_figures_and_fails_without_input(tmp_path, monkeypatch, caps
 def test_post_without_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert tone.main() == 1
+
+
+def test_tone_comes_from_the_last_128_cycles(tmp_path):
+    # a full-scale start-up burst in the first 32 cycles must not reach the record
+    codes = np.full(160, 3)
+    codes[:32] = np.where(np.arange(32) % 2, 7, 0)
+    codes[-128:] = 3 + 2 * (np.sin(2 * np.pi * 2 * np.arange(128) / 128) > 0)
+    write_waves(tmp_path / "tone_waves.txt", bench_waves(codes))
+    write_log(tmp_path / "run.log")
+    figures = tone.measure(tmp_path / "tone_waves.txt", tmp_path / "run.log")
+    assert figures["level_dbfs"] == pytest.approx(20 * np.log10(4 / (np.pi * 3.5)), abs=0.05)
+
+
+@pytest.mark.parametrize("scale1, scale2", [(1.05, 0.96), (0.96, 1.05)])
+def test_rc_errors_of_both_integrators(tmp_path, scale1, scale2):
+    write_waves(tmp_path / "tone_waves.txt", bench_waves(np.full(160, 3), tau1=scale1 * TAU1, tau2=scale2 * TAU2))
+    write_log(tmp_path / "run.log")
+    figures = tone.measure(tmp_path / "tone_waves.txt", tmp_path / "run.log")
+    assert figures["rc_error_pct"] == pytest.approx(100 * (scale1 - 1), abs=0.05)
+    assert figures["rc2_error_pct"] == pytest.approx(100 * (scale2 - 1), abs=0.05)
+    assert figures["trim_pass"] == 1.0
+
+
+def test_rc_error_reads_the_trim_input_from_the_log(tmp_path):
+    # the same ramp under half the drive is twice as fast an integrator: -50 %
+    write_waves(tmp_path / "tone_waves.txt", bench_waves(np.full(160, 3)))
+    write_log(tmp_path / "run.log", settings={"ts_ns": TS * 1e9, "vtrim_mv": VTRIM * 1e3 / 2, "vc2_mv": VC2 * 1e3,
+                                              "tau1_ns": TAU1 * 1e9, "tau2_ns": TAU2 * 1e9})
+    assert tone.measure(tmp_path / "tone_waves.txt", tmp_path / "run.log")["rc_error_pct"] == pytest.approx(-50, abs=0.1)
+
+
+def test_swapped_integrator_outputs_fail(tmp_path):
+    columns = bench_waves(np.full(160, 3))
+    columns["v(xdut.x1p)"], columns["v(xdut.x1n)"] = columns["v(xdut.x1n)"], columns["v(xdut.x1p)"]
+    write_waves(tmp_path / "tone_waves.txt", columns)
+    write_log(tmp_path / "run.log")
+    with pytest.raises(MeasurementError, match="did not rise"):
+        tone.measure(tmp_path / "tone_waves.txt", tmp_path / "run.log")
+
+
+def test_search_unfinished_at_the_measure_fails(tmp_path):
+    columns = bench_waves(np.full(160, 3))
+    columns["v(done)"] = np.zeros_like(columns["time"])
+    write_waves(tmp_path / "tone_waves.txt", columns)
+    write_log(tmp_path / "run.log")
+    with pytest.raises(MeasurementError, match="had not finished"):
+        tone.measure(tmp_path / "tone_waves.txt", tmp_path / "run.log")
+
+
+def test_missing_verify_step_fails(tmp_path):
+    columns = bench_waves(np.full(160, 3))
+    columns["v(lmeasure)"] = columns["v(lsearch)"]
+    write_waves(tmp_path / "tone_waves.txt", columns)
+    write_log(tmp_path / "run.log")
+    with pytest.raises(MeasurementError, match="verify steps"):
+        tone.measure(tmp_path / "tone_waves.txt", tmp_path / "run.log")
+
+
+def test_unprinted_setting_fails(tmp_path):
+    write_waves(tmp_path / "tone_waves.txt", bench_waves(np.full(160, 3)))
+    write_log(tmp_path / "run.log", settings={"ts_ns": TS * 1e9})
+    with pytest.raises(MeasurementError, match="did not print vtrim_mv"):
+        tone.measure(tmp_path / "tone_waves.txt", tmp_path / "run.log")
+
+
+def test_garbled_waveform_file_fails(tmp_path):
+    (tmp_path / "tone_waves.txt").write_text((CASES / "garbled_waves.txt").read_text())
+    write_log(tmp_path / "run.log")
+    with pytest.raises(MeasurementError, match="unparsed line"):
+        tone.measure(tmp_path / "tone_waves.txt", tmp_path / "run.log")
