@@ -1,8 +1,11 @@
-luzdeltasigma trim: search and verify at the corner, R1 C1 from integrator 1's ramp in the verify step
+luzdeltasigma trim: search and verify, or verify a stored code, with R1 C1 from integrator 1's ramp
 .param ts=15.625n
 .param trel=600n
 .param vtrim=80.4m
-.param tstop={trel + 110*ts}
+* load=1 verifies a stored code instead of searching; the verify step alone takes 22 cycles
+.param load=0
+.param code=8
+.param tstop={trel + (110 - 84*load)*ts}
 .include $ROOT/benches/trim_dut.inc
 
 * tester DC input, 3 delta R1 C1 / (16 Ts)
@@ -12,11 +15,11 @@ rinp inp_src inp 10
 rinn inn_src inn 10
 
 vtrimmode trim 0 pwl(0 0 100n {dvdd})
-vload load 0 0
-vcodein3 codein3 0 0
-vcodein2 codein2 0 0
-vcodein1 codein1 0 0
-vcodein0 codein0 0 0
+vload load 0 {dvdd*load}
+vcodein3 codein3 0 {dvdd*floor(code/8)}
+vcodein2 codein2 0 {dvdd*(floor(code/4) - 2*floor(code/8))}
+vcodein1 codein1 0 {dvdd*(floor(code/2) - 2*floor(code/4))}
+vcodein0 codein0 0 {dvdd*(code - 2*floor(code/2))}
 
 .csparam tstop={tstop}
 .csparam vdd={vdd}

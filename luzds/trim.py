@@ -46,27 +46,22 @@ def applied_code(columns, threshold):
     return sum(1 << k for k in range(4) if columns[f"v(lcode{k})"][-1] > threshold)
 
 
-def measure(waves_path, log_path, extra=()):
-    """Code and RC error of the trim bench, and of each further verify run (name, waves file)."""
+def measure(waves_path, log_path):
+    """Code, RC error and pass flag of one trim run."""
     settings = bench.printed_settings(log_path, SETTINGS)
-    figures = {}
-    for name, path in [("", waves_path), *extra]:
-        columns = read_wrdata(path, ["v(avdd)", "v(x1p)", "v(x1n)"] + LOGIC)
-        threshold = columns["v(avdd)"].max() / 2
-        result = verified_rc(columns, settings, threshold, "v(x1p)", "v(x1n)")
-        prefix = f"{name}_" if name else ""
-        figures[f"{prefix}rc_error_pct"] = result["rc_error_pct"]
-        figures[f"{prefix}trim_pass"] = result["trim_pass"]
-        figures[f"{prefix}code"] = applied_code(columns, threshold)
-    figures["cpu_s"] = bench.transient_cpu_seconds(log_path)
-    return figures
+    columns = read_wrdata(waves_path, ["v(avdd)", "v(x1p)", "v(x1n)"] + LOGIC)
+    threshold = columns["v(avdd)"].max() / 2
+    result = verified_rc(columns, settings, threshold, "v(x1p)", "v(x1n)")
+    return {
+        "code": applied_code(columns, threshold),
+        "rc_error_pct": result["rc_error_pct"],
+        "trim_pass": result["trim_pass"],
+        "cpu_s": bench.transient_cpu_seconds(log_path),
+    }
 
 
 def main():
-    drift = "--drift" in sys.argv[1:]
-    extra = [("cold", "cold_waves.txt"), ("hot", "hot_waves.txt")] if drift else []
-    return bench.post("trim", "trim_waves.txt",
-                      lambda waves, log: measure(waves, log, [(n, waves.parent / f) for n, f in extra]))
+    return bench.post("trim", "trim_waves.txt", measure)
 
 
 if __name__ == "__main__":

@@ -33,24 +33,6 @@ def test_code_and_rc_error(tmp_path, scale, code):
     assert figures["cpu_s"] == 300.0
 
 
-def test_drift_runs_are_named_and_kept_apart(tmp_path):
-    for name, scale in (("trim", 1.0), ("cold", 0.99), ("hot", 1.02)):
-        write_waves(tmp_path / f"{name}_waves.txt", trim_waves(scale * TAU1))
-    write_trim_log(tmp_path / "run.log")
-    figures = trim.measure(tmp_path / "trim_waves.txt", tmp_path / "run.log",
-                           [("cold", tmp_path / "cold_waves.txt"), ("hot", tmp_path / "hot_waves.txt")])
-    assert figures["rc_error_pct"] == pytest.approx(0.0, abs=0.05)
-    assert figures["cold_rc_error_pct"] == pytest.approx(-1.0, abs=0.05)
-    assert figures["hot_rc_error_pct"] == pytest.approx(2.0, abs=0.05)
-
-
-def test_missing_drift_run_fails(tmp_path):
-    write_waves(tmp_path / "trim_waves.txt", trim_waves())
-    write_trim_log(tmp_path / "run.log")
-    with pytest.raises(MeasurementError, match="missing"):
-        trim.measure(tmp_path / "trim_waves.txt", tmp_path / "run.log", [("cold", tmp_path / "cold_waves.txt")])
-
-
 def test_garbled_file_fails(tmp_path):
     (tmp_path / "trim_waves.txt").write_text("time v(avdd)\n0 1\n1e-9 1.2 garbage\n")
     write_trim_log(tmp_path / "run.log")
@@ -61,3 +43,22 @@ def test_garbled_file_fails(tmp_path):
 def test_post_fails_without_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert trim.main() == 1
+
+
+def test_drift_deck_reads_its_includes_in(tmp_path):
+    from luzds import trim_drift
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "inner.inc").write_text("r1 a 0 1k\n")
+    (tmp_path / "benches" / "top.sp").write_text("title\n.include $ROOT/benches/inner.inc\n"
+                                                  ".include $PDK_ROOT/kit.spice\nv1 a 0 1\n.end\n")
+    lines = trim_drift.flattened(tmp_path / "benches" / "top.sp", tmp_path)
+    assert lines[1] == "r1 a 0 1k"
+    assert lines[2].startswith(".include ") and lines[2].endswith("/kit.spice")
+    assert lines[-1] == "v1 a 0 1" and ".end" not in lines
+
+
+def test_drift_fails_without_its_inputs(monkeypatch, tmp_path):
+    from luzds import trim_drift
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert trim_drift.main() == 1
