@@ -74,26 +74,38 @@ ibias; the trim logic runs in Icarus and draws no simulated power.
 ## Trim and the stored code
 
 After reset the code is 8 and both integrators are held in reset, with both DACs off, until a code is
-applied. A search is started by holding `trim` high. Each bit, MSB first, resets C1 for 4 cycles,
-releases it, and keeps the bit when the top comparator's decision at the 16th rising edge (read at the
-17th) says that integrator 1 passed 3Δ, so a search takes 84 cycles. The half-step capacitor (1.5 % of
-C1) is disconnected during the search, which centres the residual. The tester must start the search
-after the supplies and biases have settled (the benches wait 1 us after the supply ramp).
+applied. The tester trims a part as follows.
 
-A part that was trimmed once keeps its code outside the IP, and after every power-up the code is loaded
-with `load` while `trim` is low. The integrators are then released 4 cycles later.
+1. Power up, start the clock and wait at least 500 ns after the supplies have settled, so that the
+   reference and both common-mode loops have settled (the benches release `rst_n` 500 ns after the ramp).
+2. Drive 80.4 mV differential into `inp`/`inn` around `vcm`, release `rst_n` and hold `trim` high.
+3. The search takes 84 cycles. Each bit, MSB first, resets C1 for 4 cycles, releases it, and keeps the bit
+   when the top comparator's decision at the 16th rising edge (read at the 17th) says that integrator 1
+   passed 3Δ. The half-step capacitor (1.5 % of C1) is disconnected during the search, which centres the
+   residual.
+4. A verify step of 22 cycles follows at the final code with the half step in. When it ends, `done` rises
+   and `pass` says whether integrator 1 crossed 3Δ between the 15th and the 17th edge, which holds the RC
+   within about ±6 % of nominal. Read `trim_code[3:0]` and `pass` after `done`.
+5. Store the code outside the IP.
+
+After every power-up the stored code is loaded with `load` while `trim` is low, and the integrators are
+released 4 cycles later. With `trim` and `load` both high the stored code is loaded and only verified
+(22 cycles, then `done` and `pass`), which screens a part again at another temperature. The design note
+(`doc/design_note.rst`) gives the trim budget.
 
 | Port of `trim_search` | Direction | Function |
 |---|---|---|
 | clk, rst_n | input | clock, asynchronous reset (code 8, integrators held) |
-| trim | input | high starts a search |
-| load, code_in[3:0] | input | load a stored code when trim is low |
+| trim | input | high starts a search, or with load a verify of the stored code |
+| load, code_in[3:0] | input | load a stored code |
 | comp_top | input | top comparator (dout6), valid after the falling edge |
 | code[3:0] | output | code applied to both integrators |
-| search | output | high during the search: half step off, quantizer on integrator 1 |
+| search | output | high during the search: half step off |
+| measure | output | high during the search and the verify step: quantizer on integrator 1 |
 | rst_int1, rst_int2 | output | integrator resets |
 | dac_en | output | both DACs on |
-| done | output | search finished |
+| done | output | search or verify finished |
+| pass | output | the verify step found the RC within about ±6 % |
 
 ## Set up and run
 
@@ -102,8 +114,11 @@ On a fresh machine with the tools below, from the project's root:
     make conversion          # the main job: the modulator converting at typical, bitstream SNDR and power
     bash .ci/run             # everything CI runs: builds the logic, runs pytest, then the sign-off
 
-`make check` is the test command (pytest, then `signoff run` on each configuration in `signoff/`, then
-the list of open rows). Single benches run with `make sim-BENCH CORNER=slow_cold`.
+`make check` is the test command (pytest, then `signoff run` on each configuration in `signoff/`).
+`.ci/run` installs NumPy 2 and pytest into its own environment under `build/venv`, calls `make check`,
+and prints the open rows, its wall time and its CPU time on every exit. Single benches run with
+`make sim-BENCH CORNER=slow_cold`, and `make help` lists the other targets, among them the runs that are
+too long for CI (crossed corners, trim under mismatch and over temperature).
 
 ## Tools
 
@@ -112,7 +127,7 @@ the list of open rows). Single benches run with `make sim-BENCH CORNER=slow_cold
 | ngspice 45 with OSDI and XSPICE d_cosim | every bench |
 | IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv MOSFETs, rppd, cap_cmim, standard cells |
 | Icarus Verilog | the trim logic inside ngspice |
-| Python 3 with NumPy, pytest | gm/ID tables, spectra and tone measurements |
+| Python 3 with NumPy 2, pytest | gm/ID tables, spectra, tone and trim measurements |
 | `signoff` | the project's sign-off; it is required |
 
 `signoff` runs every bench at its corners and holds each figure to the specification's locked rows.
@@ -125,8 +140,9 @@ is on the list of open rows, `signoff/pending`, which CI prints.
 |---|---|
 | `spice/` | one subcircuit per block: integrator1, integrator2, comparator, ladder, dac, reference (the leaf cells), quantizer, clock and the top level luzdeltasigma |
 | `rtl/trim_search.sv` | the trim search logic |
-| `benches/` | ngspice decks, one per bench |
-| `luzds/` | measurements: spectra, one-bin DFT, headroom, start-up |
+| `benches/` | ngspice decks, one per bench, and the includes that the transient decks share |
+| `luzds/` | measurements: spectra, one-bin DFT, headroom, start-up, RC after trim; the trim drift bench |
 | `scripts/gmid_tables.py`, `tables/` | gm/ID tables from ngspice sweeps at the four corners |
-| `signoff/` | the sign-off configuration, the locked limits and the open rows |
-| `doc/` | design review and notes on design failures |
+| `signoff/` | the sign-off configurations, the locked limits and the open rows |
+| `sweeps/` | configurations of the runs outside CI: crossed corners, trim under mismatch and drift |
+| `doc/` | design note, design review, recorded runs and notes on design failures |
