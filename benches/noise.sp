@@ -49,6 +49,10 @@ inull2n 0 vg2n dc 0
 .options reltol=1e-5 vntol=1e-9 abstol=1e-15
 .control
 set num_threads=1
+* Newton, gmin and source stepping all fail on this open, high-gain loop and cost minutes before the
+* transient operating point that then succeeds, so the operating point goes straight to it. Its result
+* is checked below against the balance point and vcm.
+optran 0 0 0 100n 10u 0
 let r2dc = 1e5
 foreach r1dc 1e5 1e6
   alter rdc1p resistance = $r1dc
@@ -89,6 +93,15 @@ let x2_cm_v = 0.5*(v(x2p) + v(x2n))
 print x1_diff_mv x2_diff_mv x1_cm_v x2_cm_v
 if abs(x1_diff_mv) > 150 or abs(x2_diff_mv) > 150
   echo noise bench: the loop filter did not settle near its balance point
+  quit 1
+end
+let x1_cm_error_mv = 1e3*(x1_cm_v - v(vcm))
+let x2_cm_error_mv = 1e3*(x2_cm_v - v(vcm))
+let vg1_cm_error_mv = 1e3*(0.5*(v(vg1p) + v(vg1n)) - v(vcm))
+let vg2_cm_error_mv = 1e3*(0.5*(v(vg2p) + v(vg2n)) - v(vcm))
+print x1_cm_error_mv x2_cm_error_mv vg1_cm_error_mv vg2_cm_error_mv
+if abs(x1_cm_error_mv) > 30 or abs(x2_cm_error_mv) > 30 or abs(vg1_cm_error_mv) > 60 or abs(vg2_cm_error_mv) > 60
+  echo noise bench: a common mode lies away from vcm
   quit 1
 end
 noise v(x2p,x2n) vin dec 20 1k 1meg
