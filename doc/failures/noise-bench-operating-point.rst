@@ -16,3 +16,10 @@ virtual ground sees the same transfer as the input, so the resistors change only
 the OTAs and of the second stage, and only upwards: below 34 kHz the first stage's gain is held at 100,
 so the second stage's noise counts more there than in the closed loop. The poles of these resistors
 lie at 34 kHz and 3 MHz, not below 100 Hz as planned, and the figure is conservative for that reason.
+
+Later, every operating point of this bench went through Newton, dynamic and true gmin stepping and source
+stepping, all of which failed, before the transient operating point succeeded. At fast_cold the gmin
+stepping alone took about 9 minutes of a CI run. The bench now asks for the transient operating point
+directly (``optran 0 0 0 100n 10u 0``) and checks its result: both outputs near balance, and the
+common modes of both outputs and both virtual grounds near vcm. At fast_cold the run took 69 s and gave
+the same figure as before (36.39 uVrms).
