@@ -4,8 +4,9 @@
 .include $ROOT/spice/quantizer.spice
 .include $ROOT/spice/clock.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-* reltol 1e-3 and KLU cut the CPU time per cycle by 2.8 against 1e-4 with the sparse solver
-.options method=gear reltol=1e-3 klu rshunt=1e12
+* reltol 1e-3 and KLU cut the CPU time per cycle by 2.8 against 1e-4 with the sparse solver, and trap
+* by another fifth against gear with the same RC error after the trim search
+.options method=trap reltol=1e-3 klu rshunt=1e12
 
 * supplies, ramped from zero
 vavdd avdd_src 0 pwl(0 0 100n {vdd})
