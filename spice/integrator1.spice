@@ -4,54 +4,58 @@
 
 * bias
 * reference diode, 10 uA at gm/ID near 17
-XMb0 ibias ibias avss avss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMb0 ibias ibias avss avss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * 10 uA legs
-XMb1 vbp ibias avss avss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMb2 vbpc ibias avss avss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMb1 vbp ibias avss avss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMb2 vbpc ibias avss avss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * same density as the fixed fold sources
-XMb3 vbp vbp avdd avdd sg13_lv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-* dense diode, sets about 0.2 V across the fold sources
-XMb4 vbpc vbpc avdd avdd sg13_lv_pmos w=0.9u l=0.5u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
-XMb5 vbnc vbp avdd avdd sg13_lv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-* dense diode, sets about 0.2 V across the fold sinks
-XMb6 vbnc vbnc avss avss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMb3 vbp vbp avdd avdd sg13_lv_pmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+XMb5 vbnc vbp avdd avdd sg13_lv_pmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+XMb7 vbn vbp avdd avdd sg13_lv_pmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+* dense diode, sets about 0.26 V across the fold sources
+XMb4 vbpc vbpc avdd avdd sg13_lv_pmos w=0.8u l=0.6u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* dense diode, sets about 0.25 V across the fold sinks
+XMb6 vbnc vbnc avss avss sg13_lv_nmos w=0.5u l=0.9u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* same density as the fold sinks
+XMb8 vbn vbn avss avss sg13_lv_nmos w=18u l=6u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
 
 * input pair and tail
-* large for 1 mV offset at 3 sigma and flicker noise, gm/ID near 20
-XM1 foldn inp tail avss sg13_lv_nmos w=240u l=1.2u ng=24 as=81.6p ad=81.6p ps=480.68u pd=480.68u
-XM2 foldp inn tail avss sg13_lv_nmos w=240u l=1.2u ng=24 as=81.6p ad=81.6p ps=480.68u pd=480.68u
-* tail, 260 uA
-XM0 tail ibias avss avss sg13_lv_nmos w=204u l=1u ng=51 as=69.36p ad=69.36p ps=408.68u pd=408.68u
+* 520 um2 each for 1 mV offset at 3 sigma and for flicker noise, gm/ID near 22
+XM1 foldn inp tail avss sg13_lv_nmos w=400u l=1.3u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
+XM2 foldp inn tail avss sg13_lv_nmos w=400u l=1.3u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
+* fixed part of the tail, 70 uA, the common-mode loop adds about 140 uA through M0c
+XM0 tail ibias avss avss sg13_lv_nmos w=56u l=1u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u
 
-* fold sources, fixed, fast and slow common-mode parts
-* long for flicker noise, about 85 uA
-XM3 foldn vbp avdd avdd sg13_lv_pmos w=50u l=1u ng=10 as=17p ad=17p ps=100.68u pd=100.68u
-XM4 foldp vbp avdd avdd sg13_lv_pmos w=50u l=1u ng=10 as=17p ad=17p ps=100.68u pd=100.68u
-* short so that cmctl stays a fast node, 4 times the error amplifier diode
-XM3c foldn cmctl avdd avdd sg13_lv_pmos w=32u l=0.3u ng=8 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-XM4c foldp cmctl avdd avdd sg13_lv_pmos w=32u l=0.3u ng=8 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-* range for the mirror errors across corners
-XM3s foldn cmslow avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM4s foldp cmslow avdd avdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* fold sources
+* The fixed sources carry less than the sinks, so with the input pair off the first stage pulls
+* its outputs low and the integrator cannot lock at a rail in reset. The slow common-mode loop
+* supplies the rest through M3s and M4s. Both parts are long, because a source's offset at the
+* input scales with its gm over its length.
+* 48 uA
+XM3 foldn vbp avdd avdd sg13_lv_pmos w=72u l=2u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u
+XM4 foldp vbp avdd avdd sg13_lv_pmos w=72u l=2u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u
+* about 125 uA
+XM3s foldn cmslow avdd avdd sg13_lv_pmos w=240u l=2u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u
+XM4s foldp cmslow avdd avdd sg13_lv_pmos w=240u l=2u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u
 
 * cascodes and fold sinks
-* gm/ID near 15 at 50 uA, pushes the fold pole past 300 MHz
-XM5 o1n vbpc foldn avdd sg13_lv_pmos w=48u l=0.5u ng=6 as=16.32p ad=16.32p ps=96.68u pd=96.68u
-XM6 o1p vbpc foldp avdd sg13_lv_pmos w=48u l=0.5u ng=6 as=16.32p ad=16.32p ps=96.68u pd=96.68u
+* gm/ID near 15 at 60 uA
+XM5 o1n vbpc foldn avdd sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+XM6 o1p vbpc foldp avdd sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 * gm/ID near 15
-XM9 o1n vbnc sinkn avss sg13_lv_nmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XM10 o1p vbnc sinkp avss sg13_lv_nmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* 50 uA, mirror of the reference diode
-XM7 sinkn ibias avss avss sg13_lv_nmos w=40u l=1u ng=10 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XM8 sinkp ibias avss avss sg13_lv_nmos w=40u l=1u ng=10 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XM9 o1n vbnc sinkn avss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XM10 o1p vbnc sinkp avss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* 60 uA, long for offset
+XM7 sinkn vbn avss avss sg13_lv_nmos w=90u l=6u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u
+XM8 sinkp vbn avss avss sg13_lv_nmos w=90u l=6u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u
 
 * class-A output stage
 * gm/ID near 12 for 0.15 V from the rail
-XM11 outp o1n avdd avdd sg13_lv_pmos w=110u l=0.5u ng=10 as=37.4p ad=37.4p ps=220.68u pd=220.68u
-XM12 outn o1p avdd avdd sg13_lv_pmos w=110u l=0.5u ng=10 as=37.4p ad=37.4p ps=220.68u pd=220.68u
+XM11 outp o1n avdd avdd sg13_lv_pmos w=110u l=0.5u ng=10 as=24.2p ad=20.9p ps=136.4u pd=113.8u
+XM12 outn o1p avdd avdd sg13_lv_pmos w=110u l=0.5u ng=10 as=24.2p ad=20.9p ps=136.4u pd=113.8u
 * mirror of the reference diode
-XM13 outp ibias avss avss sg13_lv_nmos w=132u l=1u ng=33 as=44.88p ad=44.88p ps=264.68u pd=264.68u
-XM14 outn ibias avss avss sg13_lv_nmos w=132u l=1u ng=33 as=44.88p ad=44.88p ps=264.68u pd=264.68u
+XM13 outp ibias avss avss sg13_lv_nmos w=132u l=1u ng=33 as=25.68p ad=25.68p ps=148.84u pd=148.84u
+XM14 outn ibias avss avss sg13_lv_nmos w=132u l=1u ng=33 as=25.68p ad=25.68p ps=148.84u pd=148.84u
 
 * Miller compensation
 * about twice 1/gm of the output stage, for a left-half-plane zero near 110 MHz
@@ -68,42 +72,49 @@ XCs1 senp cmsense cap_cmim w=14.089u l=14.089u
 XCs2 senn cmsense cap_cmim w=14.089u l=14.089u
 
 * fast common-mode error amplifier
-* The fast path alone leaves the mirror errors as a common-mode offset, and
-* its gain must stay well above the input-pair tail conductance, because the
-* output common mode reaches the input pair through C1.
+* It acts on the tail, which both halves share, so its own mismatch gives no
+* differential offset. A rising output common mode lowers the tail current.
 * 40 uA
-XMc0 cmtail ibias avss avss sg13_lv_nmos w=32u l=1u ng=8 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-* large for a small common-mode offset
-XMc1 cmctl cmsense cmtail avss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XMc2 cmref vcm cmtail avss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* short diode keeps the cmctl pole far above the common-mode crossover
-XMc3 cmctl cmctl avdd avdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMc4 cmref cmref avdd avdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMc0 cmtail ibias avss avss sg13_lv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMc1 cmbal cmsense cmtail avss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMc2 cmref vcm cmtail avss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* short diodes and mirrors keep their poles far above the common-mode crossover
+XMc3 cmbal cmbal avdd avdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMc4 cmref cmref avdd avdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMc5 cmn cmref avdd avdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMc6 cmn cmn avss avss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 7 times the error amplifier branch
+XM0c tail cmn avss avss sg13_lv_nmos w=28u l=0.5u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
 
 * slow common-mode integrator
-* Integrates the remaining common-mode error on Cslow and trims the fold
-* current through M3s and M4s. Its zero sits a decade below the
-* crossover of the fast loop.
-* 5 uA
-XMs0 cmstail ibias avss avss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Integrates the remaining common-mode error on Cslow and sets the fold
+* current through M3s and M4s. It crosses the fast loop near 1 MHz.
+* 2.5 uA
+XMs0 cmstail ibias avss avss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * long for offset, this pair sets the DC common mode
-XMs1 cmslow cmsense cmstail avss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMs2 cmsref vcm cmstail avss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMs1 cmslow cmsense cmstail avss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMs2 cmsref vcm cmstail avss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * mirror load for gain
 XMs3 cmslow cmsref avdd avdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMs4 cmsref cmsref avdd avdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2 pF hung from cmctl, so the trim sources start as mirrors of the error
-* amplifier diode and need not slew at power-up
-XCslow cmslow cmctl cap_cmim w=36.5u l=36.5u
+* 2 pF to avdd, so M3s and M4s start off at power-up
+* Hung from vbp, it stopped the trim bench at 69 ns with "timestep too small".
+XCslow cmslow avdd cap_cmim w=36.5u l=36.5u
 
 .ends integrator1_ota
 
 .subckt integrator1 inp inn vgp vgn outp outn fbp fbn trim3 trim2 trim1 trim0 search rst vcm ibias avdd avss
 
 * input resistors
-* R1, 10 kOhm, wide for matching
-XRinp inp vgp avss rppd w=2u l=77.078u b=0 m=1
-XRinn inn vgn avss rppd w=2u l=77.078u b=0 m=1
+* R1, 10 kOhm in four segments a side, interleaved with the other side
+XRinp1 inp rinp1 avss rppd w=2u l=19.065u b=0 m=1
+XRinp2 rinp1 rinp2 avss rppd w=2u l=19.065u b=0 m=1
+XRinp3 rinp2 rinp3 avss rppd w=2u l=19.065u b=0 m=1
+XRinp4 rinp3 vgp avss rppd w=2u l=19.065u b=0 m=1
+XRinn1 inn rinn1 avss rppd w=2u l=19.065u b=0 m=1
+XRinn2 rinn1 rinn2 avss rppd w=2u l=19.065u b=0 m=1
+XRinn3 rinn2 rinn3 avss rppd w=2u l=19.065u b=0 m=1
+XRinn4 rinn3 vgn avss rppd w=2u l=19.065u b=0 m=1
 
 * amplifier
 Xamp vgp vgn outp outn outp outn vcm ibias avdd avss integrator1_ota
@@ -123,52 +134,55 @@ XMisearchp search_n search avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=
 XMirstn rst_n rst avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMirstp rst_n rst avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* positive side capacitor array
-* fixed part, 3.512 pF
-XCfixp vgp fbn cap_cmim w=48.334u l=48.334u
-* 138.6 fF
-XCt0p swp0 fbn cap_cmim w=9.56u l=9.56u
-* switch RC near 230 ps at slow_cold
+* capacitor arrays
+* C1 is built from one unit of C_nom/200 (23.08 fF). Per side, 152 units are fixed, 3 form
+* the half step, which is out during the search, and the trim bits take 6, 12, 24 and 48, so
+* C1 = C_nom (0.775 + 0.03 code) in conversion.
+
+* positive side
+XCfixp vgp fbn cap_cmim w=3.87u l=3.87u m=152
+XChp swhp fbn cap_cmim w=3.87u l=3.87u m=3
+XCt0p swp0 fbn cap_cmim w=3.87u l=3.87u m=6
+XCt1p swp1 fbn cap_cmim w=3.87u l=3.87u m=12
+XCt2p swp2 fbn cap_cmim w=3.87u l=3.87u m=24
+XCt3p swp3 fbn cap_cmim w=3.87u l=3.87u m=48
+* trim switches, RC near 230 ps at slow_cold
 XMt0pn swp0 trim0 vgp avss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMt0pp swp0 trim0_n vgp avdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* 277.3 fF
-XCt1p swp1 fbn cap_cmim w=13.542u l=13.542u
-XMt1pn swp1 trim1 vgp avss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMt1pp swp1 trim1_n vgp avdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-* 554.5 fF
-XCt2p swp2 fbn cap_cmim w=19.174u l=19.174u
-XMt2pn swp2 trim2 vgp avss sg13_lv_nmos w=24u l=0.5u ng=4 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XMt2pp swp2 trim2_n vgp avdd sg13_lv_pmos w=24u l=0.5u ng=4 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-* 1109.0 fF
-XCt3p swp3 fbn cap_cmim w=27.138u l=27.138u
-XMt3pn swp3 trim3 vgp avss sg13_lv_nmos w=48u l=0.5u ng=8 as=16.32p ad=16.32p ps=96.68u pd=96.68u
-XMt3pp swp3 trim3_n vgp avdd sg13_lv_pmos w=48u l=0.5u ng=8 as=16.32p ad=16.32p ps=96.68u pd=96.68u
-* half step, 69.3 fF, out during the search
-XChp swhp fbn cap_cmim w=6.745u l=6.745u
+XMt1pn swp1 trim1 vgp avss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMt1pp swp1 trim1_n vgp avdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMt2pn swp2 trim2 vgp avss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMt2pp swp2 trim2_n vgp avdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMt3pn swp3 trim3 vgp avss sg13_lv_nmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+XMt3pp swp3 trim3_n vgp avdd sg13_lv_pmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
 XMhpn swhp search_n vgp avss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMhpp swhp search vgp avdd sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* reset, RC with the full array near 9 ns
-XMrpn vgp rst fbn avss sg13_lv_nmos w=16u l=0.5u ng=3 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMrpp vgp rst_n fbn avdd sg13_lv_pmos w=16u l=0.5u ng=3 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* reset through 1.6 kOhm
+* The resistor keeps OTA1 stable with the switch closed, because C1 then still sets the loop
+* gain near the crossover. The reset time constant stays near 9 ns, so 4 cycles clear C1.
+XRrp vgp rstp avss rppd w=2u l=12.3u b=0 m=1
+XMrpn rstp rst fbn avss sg13_lv_nmos w=24u l=0.3u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMrpp rstp rst_n fbn avdd sg13_lv_pmos w=24u l=0.3u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
-* negative side capacitor array
-XCfixn vgn fbp cap_cmim w=48.334u l=48.334u
-XCt0n swn0 fbp cap_cmim w=9.56u l=9.56u
+* negative side
+XCfixn vgn fbp cap_cmim w=3.87u l=3.87u m=152
+XChn swhn fbp cap_cmim w=3.87u l=3.87u m=3
+XCt0n swn0 fbp cap_cmim w=3.87u l=3.87u m=6
+XCt1n swn1 fbp cap_cmim w=3.87u l=3.87u m=12
+XCt2n swn2 fbp cap_cmim w=3.87u l=3.87u m=24
+XCt3n swn3 fbp cap_cmim w=3.87u l=3.87u m=48
 XMt0nn swn0 trim0 vgn avss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMt0np swn0 trim0_n vgn avdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XCt1n swn1 fbp cap_cmim w=13.542u l=13.542u
-XMt1nn swn1 trim1 vgn avss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMt1np swn1 trim1_n vgn avdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XCt2n swn2 fbp cap_cmim w=19.174u l=19.174u
-XMt2nn swn2 trim2 vgn avss sg13_lv_nmos w=24u l=0.5u ng=4 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XMt2np swn2 trim2_n vgn avdd sg13_lv_pmos w=24u l=0.5u ng=4 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XCt3n swn3 fbp cap_cmim w=27.138u l=27.138u
-XMt3nn swn3 trim3 vgn avss sg13_lv_nmos w=48u l=0.5u ng=8 as=16.32p ad=16.32p ps=96.68u pd=96.68u
-XMt3np swn3 trim3_n vgn avdd sg13_lv_pmos w=48u l=0.5u ng=8 as=16.32p ad=16.32p ps=96.68u pd=96.68u
-XChn swhn fbp cap_cmim w=6.745u l=6.745u
+XMt1nn swn1 trim1 vgn avss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMt1np swn1 trim1_n vgn avdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMt2nn swn2 trim2 vgn avss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMt2np swn2 trim2_n vgn avdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMt3nn swn3 trim3 vgn avss sg13_lv_nmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+XMt3np swn3 trim3_n vgn avdd sg13_lv_pmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
 XMhnn swhn search_n vgn avss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMhnp swhn search vgn avdd sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMrnn vgn rst fbp avss sg13_lv_nmos w=16u l=0.5u ng=3 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMrnp vgn rst_n fbp avdd sg13_lv_pmos w=16u l=0.5u ng=3 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XRrn vgn rstn avss rppd w=2u l=12.3u b=0 m=1
+XMrnn rstn rst fbp avss sg13_lv_nmos w=24u l=0.3u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMrnp rstn rst_n fbp avdd sg13_lv_pmos w=24u l=0.3u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
 .ends integrator1
