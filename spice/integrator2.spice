@@ -101,9 +101,9 @@ XCslow cmslow cmctl cap_cmim w=18.26u l=18.26u
 .subckt integrator2 inp inn vgp vgn outp outn fbp fbn trim3 trim2 trim1 trim0 rst vcm ibias avdd avss
 
 * input resistors
-* R21, 13.0 kOhm
-XRinp inp vgp avss rppd w=2u l=99.731u b=0 m=1
-XRinn inn vgn avss rppd w=2u l=99.731u b=0 m=1
+* R21, 13.02 kOhm at tt, with C2 at code 8 gives w21 = 2.4
+XRinp inp vgp avss rppd w=2u l=100.49u b=0 m=1
+XRinn inn vgn avss rppd w=2u l=100.49u b=0 m=1
 
 * amplifier
 Xamp vgp vgn outp outn outp outn vcm ibias avdd avss integrator2_ota
@@ -122,47 +122,64 @@ XMirstn rst_n rst avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 XMirstp rst_n rst avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * positive side capacitor array
-* Rz, direct path for the delayed DAC pulse
-XRzp midp fbn avss rppd w=1u l=77.423u b=0 m=1
-* fixed part, 0.382 pF
-XCfixp vgp midp cap_cmim w=15.9u l=15.9u
-* 14.8 fF
-XCt0p swp0 midp cap_cmim w=3.086u l=3.086u
+* C2 is built from one 2.463 fF unit (C2 at code 8 over 203), so that
+* C2(code) = 155 + 6 code units, 0.775 to 1.225 of 200 units.
+* Rz, 20.19 kOhm at tt for tz = 0.646 at code 8
+XRzp midp fbn avss rppd w=1u l=78.3u b=0 m=1
+* fixed part, 155 units
+XCfixp vgp midp cap_cmim w=1.2292u l=1.2292u m=155
+* 6 units
+XCt0p swp0 midp cap_cmim w=1.2292u l=1.2292u m=6
 * switch RC near 150 ps at slow_cold
 XMt0pn swp0 trim0 vgp avss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMt0pp swp0 trim0_n vgp avdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 29.6 fF
-XCt1p swp1 midp cap_cmim w=4.386u l=4.386u
+* parks an unused capacitor at zero volts, so that no node of the array
+* floats (a floating node stopped every DC operating point)
+XMk0p swp0 trim0_n midp avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 12 units
+XCt1p swp1 midp cap_cmim w=1.2292u l=1.2292u m=12
 XMt1pn swp1 trim1 vgp avss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMt1pp swp1 trim1_n vgp avdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 59.1 fF
-XCt2p swp2 midp cap_cmim w=6.224u l=6.224u
+XMk1p swp1 trim1_n midp avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 24 units
+XCt2p swp2 midp cap_cmim w=1.2292u l=1.2292u m=24
 XMt2pn swp2 trim2 vgp avss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMt2pp swp2 trim2_n vgp avdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 118.2 fF
-XCt3p swp3 midp cap_cmim w=8.825u l=8.825u
+XMk2p swp2 trim2_n midp avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 48 units
+XCt3p swp3 midp cap_cmim w=1.2292u l=1.2292u m=48
 XMt3pn swp3 trim3 vgp avss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMt3pp swp3 trim3_n vgp avdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* reset across C2 and Rz
-XMrpn vgp rst fbn avss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMrpp vgp rst_n fbn avdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMk3p swp3 trim3_n midp avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* reset of C2 through Rr
+* Rz and Rr stay in the loop in reset, so OTA2 sees a feedback factor near
+* 0.33. Shorting C2 and Rz made it a follower, which rang at 300 MHz.
+XMrpn vgp rst resetp avss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrpp vgp rst_n resetp avdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Rr, 5.0 kOhm, discharges C2 within 4 ns and adds 7 deg of margin at fast_cold
+XRrp resetp midp avss rppd w=1u l=19.19u b=0 m=1
 
 * negative side capacitor array
-XRzn midn fbp avss rppd w=1u l=77.423u b=0 m=1
-XCfixn vgn midn cap_cmim w=15.9u l=15.9u
-XCt0n swn0 midn cap_cmim w=3.086u l=3.086u
+XRzn midn fbp avss rppd w=1u l=78.3u b=0 m=1
+XCfixn vgn midn cap_cmim w=1.2292u l=1.2292u m=155
+XCt0n swn0 midn cap_cmim w=1.2292u l=1.2292u m=6
 XMt0nn swn0 trim0 vgn avss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMt0np swn0 trim0_n vgn avdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCt1n swn1 midn cap_cmim w=4.386u l=4.386u
+XMk0n swn0 trim0_n midn avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCt1n swn1 midn cap_cmim w=1.2292u l=1.2292u m=12
 XMt1nn swn1 trim1 vgn avss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMt1np swn1 trim1_n vgn avdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCt2n swn2 midn cap_cmim w=6.224u l=6.224u
+XMk1n swn1 trim1_n midn avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCt2n swn2 midn cap_cmim w=1.2292u l=1.2292u m=24
 XMt2nn swn2 trim2 vgn avss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMt2np swn2 trim2_n vgn avdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCt3n swn3 midn cap_cmim w=8.825u l=8.825u
+XMk2n swn2 trim2_n midn avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCt3n swn3 midn cap_cmim w=1.2292u l=1.2292u m=48
 XMt3nn swn3 trim3 vgn avss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMt3np swn3 trim3_n vgn avdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMrnn vgn rst fbp avss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMrnp vgn rst_n fbp avdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMk3n swn3 trim3_n midn avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrnn vgn rst resetn avss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrnp vgn rst_n resetn avdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRrn resetn midn avss rppd w=1u l=19.19u b=0 m=1
 
 .ends integrator2
