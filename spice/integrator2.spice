@@ -130,7 +130,7 @@ XRzp midp fbn avss rppd w=1u l=78.3u b=0 m=1
 XCfixp vgp midp cap_cmim w=1.2292u l=1.2292u m=155
 * 6 units
 XCt0p swp0 midp cap_cmim w=1.2292u l=1.2292u m=6
-* switch RC near 150 ps at slow_cold
+* switch RC near 0.2 ns at slow_cold (12.8 kOhm), widths follow the units
 XMt0pn swp0 trim0 vgp avss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMt0pp swp0 trim0_n vgp avdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * parks an unused capacitor at zero volts, so that no node of the array
@@ -156,7 +156,7 @@ XMk3p swp3 trim3_n midp avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 * 0.33. Shorting C2 and Rz made it a follower, which rang at 300 MHz.
 XMrpn vgp rst resetp avss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMrpp vgp rst_n resetp avdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Rr, 5.0 kOhm, discharges C2 within 4 ns and adds 7 deg of margin at fast_cold
+* Rr, 5.0 kOhm, about 5 ns with C2 and its switch, 6 deg of margin at fast_cold
 XRrp resetp midp avss rppd w=1u l=19.19u b=0 m=1
 
 * negative side capacitor array
