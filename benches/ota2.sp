@@ -294,6 +294,10 @@ foreach code 0 8 15
   end
 end
 
+if pm_code < 0 | reset_pm_code < 0 | cmfb_pm_code < 0
+  echo "no code gave a margin"
+  quit 1
+end
 echo "cm_limit_mv = $&cm_limit_mv"
 echo "cm_error_mv = $&cm_error_mv"
 echo "idd_ua = $&idd_ua"
