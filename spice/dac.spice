@@ -21,28 +21,32 @@
 .param wc={nu*1u}
 
 * unit cells
-Xu0 outp outn therm0 bias cg dg dump avss dvdd dvss dac_unit iu={iu} nu={nu}
-Xu1 outp outn therm1 bias cg dg dump avss dvdd dvss dac_unit iu={iu} nu={nu}
-Xu2 outp outn therm2 bias cg dg dump avss dvdd dvss dac_unit iu={iu} nu={nu}
-Xu3 outp outn therm3 bias cg dg dump avss dvdd dvss dac_unit iu={iu} nu={nu}
-Xu4 outp outn therm4 bias cg dg dump avss dvdd dvss dac_unit iu={iu} nu={nu}
-Xu5 outp outn therm5 bias cg dg dump avss dvdd dvss dac_unit iu={iu} nu={nu}
-Xu6 outp outn therm6 bias cg dg dump avss dvdd dvss dac_unit iu={iu} nu={nu}
+Xu0 outp outn therm0 vbn cg dg dump avss dvdd dvss dac_unit iu={iu} nu={nu}
+Xu1 outp outn therm1 vbn cg dg dump avss dvdd dvss dac_unit iu={iu} nu={nu}
+Xu2 outp outn therm2 vbn cg dg dump avss dvdd dvss dac_unit iu={iu} nu={nu}
+Xu3 outp outn therm3 vbn cg dg dump avss dvdd dvss dac_unit iu={iu} nu={nu}
+Xu4 outp outn therm4 vbn cg dg dump avss dvdd dvss dac_unit iu={iu} nu={nu}
+Xu5 outp outn therm5 vbn cg dg dump avss dvdd dvss dac_unit iu={iu} nu={nu}
+Xu6 outp outn therm6 vbn cg dg dump avss dvdd dvss dac_unit iu={iu} nu={nu}
 
 * bias diode, 10 uA from the reference
 * Its fingers are those of the unit sources. The finger ratio is rounded, and
 * the resistor widths set the exact ratio. They allow for the rppd width
-* offset (12 nm) so that DAC2's narrow resistors keep the ratio.
-XRd dr avss avss rppd w=4.92u l=257u b=0 m=1
-XMd bias bias dr avss sg13_lv_nmos w={nd*9.6u} l=8u ng={nd} as={0.17u*nd*9.6u} ad={0.17u*nd*9.6u} ps={nd*9.6u+1.36u} pd={nd*9.6u+1.36u}
+* offset (12 nm) so that DAC2's narrow resistors keep the ratio. Rsh lifts the
+* input about 0.25 V above the gates, a level for the cascode of the PMOS
+* bias that depends on nothing but the input current.
+XRsh bias vbn avss rppd w=1u l=100u b=0 m=1
+XRd dr avss avss rppd w=6.36u l=396u b=0 m=1
+XMd vbn vbn dr avss sg13_lv_nmos w={nd*28.8u} l=8u ng={3*nd} as={0.17u*nd*28.8u} ad={0.17u*nd*28.8u} ps={nd*28.8u+1.36u} pd={nd*28.8u+1.36u}
 
 * PMOS bias, one unit of current
-XRr rs avss avss rppd w={(4.92u+12n)*iu/10u-12n} l=257u b=0 m=1
-XMr rd bias rs avss sg13_lv_nmos w={nu*9.6u} l=8u ng={nu} as={0.17u*nu*9.6u} ad={0.17u*nu*9.6u} ps={nu*9.6u+1.36u} pd={nu*9.6u+1.36u}
-* The cascode holds the copy's drain where the units' drains sit, so the CM
-* sources match the units at every corner. At ss vbp is low and it runs in
-* triode.
-XMrc vbp vcas rd avss sg13_lv_nmos w={wc} l=0.5u ng=2 as={0.17u*wc} ad={0.17u*wc} ps={wc+1.36u} pd={wc+1.36u}
+XRr rs avss avss rppd w={(6.36u+12n)*iu/10u-12n} l=396u b=0 m=1
+XMr rd vbn rs avss sg13_lv_nmos w={nu*28.8u} l=8u ng={3*nu} as={0.17u*nu*28.8u} ad={0.17u*nu*28.8u} ps={nu*28.8u+1.36u} pd={nu*28.8u+1.36u}
+* The cascode holds the copy's drain near the units' drains, so the CM
+* sources match the units at every corner. Its gate must not hang on vcas,
+* which is made from vbp, because the pair of loops then also rests with no
+* current at all.
+XMrc vbp bias rd avss sg13_lv_nmos w={3*wc} l=0.5u ng=2 as={0.51u*wc} ad={0.51u*wc} ps={3*wc+1.36u} pd={3*wc+1.36u}
 XRpd avdd pds avss rppd w={1.5u*iu/7.14u} l=126u b=0 m=1
 XMpd vbp vbp pds pds sg13_lv_pmos w={2*wfp} l=0.5u ng=2 as={0.34u*wfp} ad={0.34u*wfp} ps={2*wfp+1.36u} pd={2*wfp+1.36u}
 
@@ -53,11 +57,11 @@ XMpd vbp vbp pds pds sg13_lv_pmos w={2*wfp} l=0.5u ng=2 as={0.34u*wfp} ad={0.34u
 * unit current over process.
 XRcg avdd cgs avss rppd w={1.5u*iu/7.14u} l=126u b=0 m=1
 XMcg vcas vbp cgs cgs sg13_lv_pmos w={2*wfp} l=0.5u ng=2 as={0.34u*wfp} ad={0.34u*wfp} ps={2*wfp+1.36u} pd={2*wfp+1.36u}
-XRc vcas cgd avss rppd w={(1u+12n)*iu/7.14u-12n} l=192u b=0 m=1
+XRc vcas cgd avss rppd w={(1u+12n)*iu/7.14u-12n} l=202u b=0 m=1
 XMcd cgd cgd avss avss sg13_lv_nmos w={wc} l=0.5u ng=2 as={0.17u*wc} ad={0.17u*wc} ps={wc+1.36u} pd={wc+1.36u}
 * vcas feeds the gate lines when en moves, and the cap keeps that step to a
 * few tens of mV.
-XCcas vcas avss cap_cmim w=57.7u l=57.7u
+XCcas vcas avss cap_cmim w=81.6u l=81.6u
 
 * gate lines of cascodes and dumps, on the vcas rail
 * A line falls only once the other line is up, so the cascode and the dump
@@ -99,16 +103,16 @@ XRdb dump avss avss rppd w=1u l={115u*7.14u/iu} b=0 m=1
 .ends dac
 
 * One unit: degenerated source, cascode and dump, steering pair, inverter.
-* For DAC1 the source has 768 um2 of gate and its rppd 900 um2, for a unit
-* mismatch near 0.05 %.
+* For DAC1 the source has 2300 um2 of gate and its rppd 1800 um2, for a
+* unit mismatch near 0.05 %.
 .subckt dac_unit outp outn therm vbn cg dg dump avss dvdd dvss iu=7.14u nu=10
-.param ws={nu*9.6u}
+.param ws={nu*28.8u}
 .param wc={nu*1u}
 .param wsw={max(0.5u, 6u*iu/7.14u)}
 
 * source, wide for a low vdss under the cascode
-XR src avss avss rppd w={(4.92u+12n)*iu/10u-12n} l=257u b=0 m=1
-XMs drain vbn src avss sg13_lv_nmos w={ws} l=8u ng={nu} as={0.17u*ws} ad={0.17u*ws} ps={ws+1.36u} pd={ws+1.36u}
+XR src avss avss rppd w={(6.36u+12n)*iu/10u-12n} l=396u b=0 m=1
+XMs drain vbn src avss sg13_lv_nmos w={ws} l=8u ng={3*nu} as={0.17u*ws} ad={0.17u*ws} ps={ws+1.36u} pd={ws+1.36u}
 
 * cascode and dump, equal because both drains sit near avdd/2
 XMc com cg drain avss sg13_lv_nmos w={wc} l=0.5u ng=2 as={0.17u*wc} ad={0.17u*wc} ps={wc+1.36u} pd={wc+1.36u}
