@@ -1,6 +1,7 @@
-* comparator_offset: trip points of one comparator under a slow differential ramp
+* comparator_offset: trip points of the top comparator under a slow differential ramp
 
 .options method=gear reltol=1e-4
+.csparam vdd={vdd}
 .csparam dvdd={dvdd}
 
 * supplies and preamplifier bias
@@ -13,17 +14,25 @@ XMD vbn vbn 0 0 sg13_lv_nmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68
 vclock clock 0 pulse(0 {dvdd} 2n 100p 100p 7.7125n 15.625n)
 rclock clock clk 200
 
-* differential ramp -20 mV to +20 mV and back, 0.5 mV per clock period
-vramp ramp 0 pwl(0 -0.02 50n -0.02 1300n 0.02 1350n 0.02 2600n -0.02 2650n -0.02)
+* differential ramp -12 mV to +12 mV and back, 0.5 mV per clock period
+vramp ramp 0 pwl(0 -0.012 50n -0.012 800n 0.012 850n 0.012 1600n -0.012 1650n -0.012)
 vmid mid 0 {vdd/2}
 eplus sourcep mid ramp 0 0.5
 eminus sourcen mid ramp 0 -0.5
 
-* ladder tap impedance
-rtapp sourcep inp 15k
-rtapn sourcen inn 15k
-ctapp inp 0 5f
-ctapn inn 0 5f
+* the top comparator's taps, six ladder units (21.4 kOhm) from each quantizer input
+XRP1 sourcep p1 0 rppd w=1u l=13.63u b=0 m=1
+XRP2 p1 p2 0 rppd w=1u l=13.63u b=0 m=1
+XRP3 p2 p3 0 rppd w=1u l=13.63u b=0 m=1
+XRP4 p3 p4 0 rppd w=1u l=13.63u b=0 m=1
+XRP5 p4 p5 0 rppd w=1u l=13.63u b=0 m=1
+XRP6 p5 inp 0 rppd w=1u l=13.63u b=0 m=1
+XRN1 sourcen n1 0 rppd w=1u l=13.63u b=0 m=1
+XRN2 n1 n2 0 rppd w=1u l=13.63u b=0 m=1
+XRN3 n2 n3 0 rppd w=1u l=13.63u b=0 m=1
+XRN4 n3 n4 0 rppd w=1u l=13.63u b=0 m=1
+XRN5 n4 n5 0 rppd w=1u l=13.63u b=0 m=1
+XRN6 n5 inn 0 rppd w=1u l=13.63u b=0 m=1
 
 XDUT inp inn clk outp outn vbn avdd 0 dvdd 0 comparator
 
@@ -31,20 +40,33 @@ XDUT inp inn clk outp outn vbn avdd 0 dvdd 0 comparator
 cloadp outp 0 3f
 cloadn outn 0 3f
 
-.tran 50p 2650n
+.tran 50p 1650n
 .control
 set num_threads=1
-save v(outp) v(ramp) v(clk)
+save v(outp) v(ramp) v(inp) v(inn)
 run
 let half = dvdd/2
-meas tran t_rise when v(outp)=half rise=1 td=100n
-meas tran t_fall when v(outp)=half fall=1 td=1325n
-if ( t_rise < 100n ) | ( t_rise > 1325n ) | ( t_fall < 1325n )
-  echo "error: no trip found"
-  quit 1
-end
+
+* A measure that does not run keeps its sentinel, and the bench fails.
+let t_rise = -1
+let t_fall = -1
+let ramp_rise = 1
+let ramp_fall = 1
+let cm_in = -1
+meas tran t_rise when v(outp)=half rise=1 td=60n
+meas tran t_fall when v(outp)=half fall=1 td=825n
 meas tran ramp_rise find v(ramp) at=t_rise
 meas tran ramp_fall find v(ramp) at=t_fall
+meas tran cm_in avg v(inp) from=60n to=1600n
+let cm_error_mv = 1000*abs(cm_in - vdd/2)
+if ( t_rise < 60n ) | ( t_rise > 825n ) | ( t_fall < 825n ) | ( abs(ramp_rise) > 0.0119 ) | ( abs(ramp_fall) > 0.0119 )
+  echo "error: a trip point lies outside the ramp or a measure did not run"
+  quit 1
+end
+if cm_error_mv > 20
+  echo "error: the input common mode is $&cm_error_mv mV from vcm"
+  quit 1
+end
 let trip_rise_mv = 1000*ramp_rise
 let trip_fall_mv = 1000*ramp_fall
 echo "trip_rise_mv = $&trip_rise_mv"
