@@ -17,7 +17,10 @@ search saw instead of between -3 % and 0.
 
 After the search comes a verify step at the final code with the half step in: C1 is reset and released
 once more, and the top comparator is read for the 15th and the 17th edge. A part whose ramp crosses 3Δ
-between them has its RC within (15/16, 17/16) of nominal, about ±6 %, and ``pass`` is set with ``done``.
+between them has its RC within (15/16, 17/16) of the search's own target, and ``pass`` is set with
+``done``. Because the verify step shares the input, OTA1 and the comparator with the search, their
+offsets move both together. So ``pass`` catches a code at the end of its range and gross faults, and the
+±6 % itself is held by the budget below.
 The same step runs alone when ``trim`` and ``load`` are both high after reset: the stored code is loaded
 and verified, which lets the tester screen a part again at another temperature. The benches measure the
 RC error on the ramp of this step (``luzds/trim.py``), so the figure comes from the integrator that was
@@ -49,6 +52,9 @@ Offsets of the random parts add by root sum of squares, the rest adds directly.
    * - Top threshold, 8 mV at 3σ (comparator, ladder, reference and input switch, 4.3 mV a per cent)
      - ±1.9 %
      - row ``threshold_top``
+   * - OTA1's ramp lag over the corners, around the value that the centring at tt takes out
+     - ±0.3 %
+     - ``tone.rc_error_pct`` at every corner
    * - rppd drift after a 27 C trim
      - +1.0 %, -0.8 %
      - ``make trim-mismatch``
@@ -56,7 +62,7 @@ Offsets of the random parts add by root sum of squares, the rest adds directly.
      - ±2.4 %
      - 
    * - Total
-     - ±4.9 %
+     - ±5.2 %
      - of ±6 %
 
 OTA1's ramp lag makes the search see a slightly larger RC than the conversion has, about 1 %. The unit

@@ -6,7 +6,8 @@
 // its trial bit, resets C1 for 4 cycles, releases it and reads at the 17th rising edge after release
 // the top comparator's decision of the 16th, MSB first. The verify step then integrates once more at
 // the final code with the half step in, and passes when the decisions of the 15th and 17th edges say
-// that integrator 1 crossed 3 delta between them, which bounds the RC to within about 6 % of nominal.
+// that integrator 1 crossed 3 delta between them. That bounds the RC to about 6 % of the search's own
+// target, which screens for a code at the end of its range and for gross faults, not for the trim error.
 `timescale 1ns / 1ps
 
 module trim_search (
@@ -135,7 +136,9 @@ module trim_search (
     rst_int1 = (state == IDLE) || (state == HOLD) ||
                (((state == SEARCH) || (state == VERIFY)) && (count < 5'(RESET_CYCLES)));
     rst_int2 = (state != CONVERT);
-    dac_en   = (state == HOLD) || (state == CONVERT);
+    // The DACs stay off in HOLD: integrator 2 in reset is a resistive amplifier, and DAC2's current
+    // through its reset resistor would leave C2 charged at the release.
+    dac_en   = (state == CONVERT);
   end
 
 endmodule

@@ -78,19 +78,24 @@ applied. The tester trims a part as follows.
 
 1. Power up, start the clock and wait at least 500 ns after the supplies have settled, so that the
    reference and both common-mode loops have settled (the benches release `rst_n` 500 ns after the ramp).
-2. Drive 80.4 mV differential into `inp`/`inn` around `vcm`, release `rst_n` and hold `trim` high.
+2. Drive 80.4 mV differential into `inp`/`inn` around `vcm`, set `trim` high (and `load` low), then
+   release `rst_n`. The logic takes its mode at the first clock edge after the release, so `trim`, `load`
+   and `code_in` must be stable before it.
 3. The search takes 84 cycles. Each bit, MSB first, resets C1 for 4 cycles, releases it, and keeps the bit
    when the top comparator's decision at the 16th rising edge (read at the 17th) says that integrator 1
    passed 3Δ. The half-step capacitor (1.5 % of C1) is disconnected during the search, which centres the
    residual.
 4. A verify step of 22 cycles follows at the final code with the half step in. When it ends, `done` rises
-   and `pass` says whether integrator 1 crossed 3Δ between the 15th and the 17th edge, which holds the RC
-   within about ±6 % of nominal. Read `trim_code[3:0]` and `pass` after `done`.
+   and `pass` says whether integrator 1 crossed 3Δ between the 15th and the 17th edge. The verify step uses
+   the same input, amplifier and comparator as the search, so `pass` is a screen for a code at the end of
+   its range and for gross faults. The ±6 % of the trim rests on the offset rows and the trim budget.
+   Read `trim_code[3:0]` and `pass` after `done`.
 5. Store the code outside the IP.
 
 After every power-up the stored code is loaded with `load` while `trim` is low, and the integrators are
-released 4 cycles later. With `trim` and `load` both high the stored code is loaded and only verified
-(22 cycles, then `done` and `pass`), which screens a part again at another temperature. The design note
+released 4 cycles later. With `trim` and `load` both high at the release of `rst_n` and the trim input
+applied, the stored code is loaded and only verified (22 cycles, then `done` and `pass`), which screens a
+part again at another temperature. A new search or screen always starts from reset. The design note
 (`doc/design_note.rst`) gives the trim budget.
 
 | Port of `trim_search` | Direction | Function |
