@@ -5,24 +5,21 @@
 * preamplifier
 XMT tail vbn avss avss sg13_lv_nmos w=28u l=1u ng=4 as=9.52p ad=9.52p ps=56.68u pd=56.68u
 * 4x the quantizer bias diode for 40 uA, gm/ID 18 leaves it saturated at 0.14 V
-* gm/ID 20 keeps Vgs near 0.42 V at vcm 0.54 V. 8.4 um2 trades offset (2 mV
-* sigma) against input capacitance, which loads ladder taps of up to 21 kOhm.
-* At 16 um2 the outer taps no longer settle within a period after a full-scale
-* step (24 mV of history in the quantizer bench at slow_cold).
-XMI1 pren inp tail avss sg13_lv_nmos w=12u l=0.7u ng=2 as=2.04p ad=2.04p ps=14.72u pd=14.72u
-XMI2 prep inn tail avss sg13_lv_nmos w=12u l=0.7u ng=2 as=2.04p ad=2.04p ps=14.72u pd=14.72u
+XMI1 pren inp tail avss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMI2 prep inn tail avss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* gm/ID 20 keeps Vgs near 0.42 V at vcm 0.54 V. 4 um2 trades offset (2.8 mV sigma)
+* against input capacitance, which loads ladder taps of up to 21 kOhm.
 XRL1 avdd pren avss rppd w=0.5u l=38.6u b=0 m=1
 XRL2 avdd prep avss rppd w=0.5u l=38.6u b=0 m=1
 * 20 kOhm loads give a gain near 8 and hold the latch inputs near 0.65 V at 1.08 V
 
 * StrongARM latch
 XMC common clk dvss dvss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 2 um2 pair, its offset divided by the preamplifier gain of about 6
-XML1 diffp prep common dvss sg13_lv_nmos w=8u l=0.26u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
-XML2 diffn pren common dvss sg13_lv_nmos w=8u l=0.26u ng=2 as=1.36p ad=1.36p ps=10.72u pd=10.72u
-* cross-coupled pair four times the minimum area, the latch's largest offset
-XMN1 latp latn diffp dvss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN2 latn latp diffn dvss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML1 diffp prep common dvss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XML2 diffn pren common dvss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 1 um2 pair, its offset divided by the preamplifier gain
+XMN1 latp latn diffp dvss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN2 latn latp diffn dvss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP1 latp latn dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP2 latn latp dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
