@@ -1,5 +1,6 @@
 OTA1 loop gain in the first integrator
 
+.include $ROOT/spice/integrator1.spice
 .options method=gear reltol=1e-4
 * The trim switches leave their capacitor plates floating when open.
 .options rshunt=1e10

@@ -25,7 +25,7 @@ VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 METAL3_TEXT = (30, 25)
 
-TRACK_PITCH = 1.0
+TRACK_PITCH = 1.6
 TRACK_WIDTH = 0.4
 WIRE = 0.26
 UNIT_PITCH = 5.5
@@ -242,7 +242,6 @@ def draw_array(drawing, unit, nets, buses_left, x, y_base):
         active_columns = range(1, columns)
     array_y = y_base + 10.0
     remaining = dict(UNITS)
-    bottom = array_y + 0.5 * UNIT_PITCH
 
     for row in range(count + 1):
         cy = array_y + (row + 0.5) * UNIT_PITCH
@@ -344,14 +343,15 @@ def main(path):
         x = draw_mos(drawing, device, x, 0.0)
     well_top = max(value(d["params"]["w"]) * 1e6 / int(d["params"].get("ng", 1)) for d in pmos) + 1.2
     drawing.box(NWELL, well_start - 0.6, -0.6, x + 0.1, well_top)
+    x += 1.0
+    for device in capacitors:
+        x = draw_capacitor(drawing, device, x, 0.0)
     x += 2.5
     for device in nmos:
         x = draw_mos(drawing, device, x, 0.0)
     x += 1.0
     for device in resistors:
         x = draw_resistor(drawing, device, x, 0.0)
-    for device in capacitors:
-        x = draw_capacitor(drawing, device, x, 0.0)
 
     unit = value(arrays[0]["params"]["w"]) * 1e6
     x += 2.0
@@ -364,7 +364,13 @@ def main(path):
     # routing channel, one Metal3 track a net
     nets = sorted({net for net, _, _ in drawing.drops})
     ports = read_schematic()["integrator1"]["ports"]
-    nets = [n for n in ports if n in nets] + [n for n in nets if n not in ports]
+    # the two halves of each differential net sit far apart, so that they barely couple
+    def half(net):
+        for end, rank in (("p", 0), ("n", 1)):
+            if re.search(end + r"\d?$", net) or re.search(r"(rin|sw|sw)" + end, net):
+                return rank
+        return 2
+    nets = sorted(nets, key=lambda n: (half(n), n not in ports, n))
     track_y = {net: -2.0 - k * TRACK_PITCH for k, net in enumerate(nets)}
     for net in nets:
         xs = [dx for n, dx, _ in drawing.drops if n == net]
