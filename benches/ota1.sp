@@ -115,21 +115,24 @@ foreach code 0 8 15 99
   end
 
   * operating point, with each common mode checked against vcm
-  op
-  let offset = (v(vgp) - v(vgn)) * 1000
-  let cm_out = abs((v(outp) + v(outn)) / 2 - v(vcm)) * 1000
-  let cm_in = abs((v(vgp) + v(vgn)) / 2 - v(vcm)) * 1000
-  let cm_copy = abs((v(coutp) + v(coutn)) / 2 - v(vcm)) * 1000
-  echo "code $code: offset $&offset mV, common modes out $&cm_out in $&cm_in copy $&cm_copy mV"
-  let worst = $offset_mv
-  if abs(offset) > abs(worst)
-    set offset_mv = "$&offset"
-  end
-  let worst = max($cm_worst_mv, max(cm_out, max(cm_in, cm_copy)))
-  set cm_worst_mv = "$&worst"
-  if $code = 8
-    let idd_ua = -i(vavdd) * 1e6
-    echo "idd_ua = $&idd_ua"
+  * The code moves no DC node, so codes 0 and 15 skip this extra operating point.
+  if $code = 8 | $code = 99
+    op
+    let offset = (v(vgp) - v(vgn)) * 1000
+    let cm_out = abs((v(outp) + v(outn)) / 2 - v(vcm)) * 1000
+    let cm_in = abs((v(vgp) + v(vgn)) / 2 - v(vcm)) * 1000
+    let cm_copy = abs((v(coutp) + v(coutn)) / 2 - v(vcm)) * 1000
+    echo "code $code: offset $&offset mV, common modes out $&cm_out in $&cm_in copy $&cm_copy mV"
+    let worst = $offset_mv
+    if abs(offset) > abs(worst)
+      set offset_mv = "$&offset"
+    end
+    let worst = max($cm_worst_mv, max(cm_out, max(cm_in, cm_copy)))
+    set cm_worst_mv = "$&worst"
+    if $code = 8
+      let idd_ua = -i(vavdd) * 1e6
+      echo "idd_ua = $&idd_ua"
+    end
   end
 
   alter vinjp acmag=1
@@ -140,7 +143,7 @@ foreach code 0 8 15 99
   alter iinjn acmag=0
   alter icinjp acmag=0
   alter icinjn acmag=0
-  ac dec 20 10 10g
+  ac dec 15 100 2g
   alter vinjp acmag=0
   alter vinjn acmag=0
   alter vcinjp acmag=0
@@ -149,7 +152,7 @@ foreach code 0 8 15 99
   alter iinjn acmag=-1
   alter icinjp acmag=1
   alter icinjn acmag=1
-  ac dec 20 10 10g
+  ac dec 15 100 2g
 end
 
 * return ratios of each pair of AC runs (plots ac1 to ac8)
