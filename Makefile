@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CORNERS := tt slow_cold slow_hot fast_cold
 
-.PHONY: help all tables rtl layout test signoff check tone-corners conversion blocks crossed \
+.PHONY: help all tables rtl layout extracted test signoff check tone-corners conversion blocks crossed \
 	trim-mismatch clean
 
 help:
@@ -18,6 +18,7 @@ help:
 	@echo "make crossed          each block's shortest bench at the crossed corners (sweeps/crossed.toml)"
 	@echo "make trim-mismatch    20 mismatch samples of the trim search, and its drift over temperature"
 	@echo "make layout           build/gds/integrator1.gds"
+	@echo "make extracted        integrator1 extracted, with its fingers merged for simulation"
 	@echo "make rtl              the trim logic for the co-simulation"
 	@echo "make tables           the gm/ID tables from ngspice sweeps"
 	@echo "make test             the measurement tests"
@@ -33,14 +34,27 @@ build/rtl/trim_search: rtl/trim_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+layout: build/gds/integrator1.gds
+
+build/gds/integrator1.gds: layout/integrator1.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/integrator1.py $@
+
+# Magic's extraction with the fingers merged back, which the sign-off simulates for integrator1
+extracted: build/extracted/integrator1_merged.spice
+
+build/extracted/integrator1_merged.spice: build/gds/integrator1.gds spice/integrator1.spice scripts/merge_fingers.py
+	signoff extract signoff/integrator1.toml integrator1
+	$(PYTHON) scripts/merge_fingers.py build/extracted/integrator1.spice $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout extracted
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # the README's test command
-check: rtl test signoff
+check: rtl layout extracted test signoff
 
 # one bench at one corner: make sim-ota1 CORNER=slow_cold
 sim-%: rtl
