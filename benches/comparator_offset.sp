@@ -14,8 +14,8 @@ XMD vbn vbn 0 0 sg13_lv_nmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68
 vclock clock 0 pulse(0 {dvdd} 2n 100p 100p 7.7125n 15.625n)
 rclock clock clk 200
 
-* differential ramp -12 mV to +12 mV and back, 0.5 mV per clock period
-vramp ramp 0 pwl(0 -0.012 50n -0.012 800n 0.012 850n 0.012 1600n -0.012 1650n -0.012)
+* differential ramp -16 mV to +16 mV and back, 0.5 mV per clock period
+vramp ramp 0 pwl(0 -0.016 50n -0.016 1050n 0.016 1100n 0.016 2100n -0.016 2150n -0.016)
 vmid mid 0 {vdd/2}
 eplus sourcep mid ramp 0 0.5
 eminus sourcen mid ramp 0 -0.5
@@ -40,7 +40,7 @@ XDUT inp inn clk outp outn vbn avdd 0 dvdd 0 comparator
 cloadp outp 0 3f
 cloadn outn 0 3f
 
-.tran 50p 1650n
+.tran 50p 2150n
 .control
 set num_threads=1
 save v(outp) v(ramp) v(inp) v(inn)
@@ -54,12 +54,12 @@ let ramp_rise = 1
 let ramp_fall = 1
 let cm_in = -1
 meas tran t_rise when v(outp)=half rise=1 td=60n
-meas tran t_fall when v(outp)=half fall=1 td=825n
+meas tran t_fall when v(outp)=half fall=1 td=1075n
 meas tran ramp_rise find v(ramp) at=t_rise
 meas tran ramp_fall find v(ramp) at=t_fall
-meas tran cm_in avg v(inp) from=60n to=1600n
+meas tran cm_in avg v(inp) from=60n to=2100n
 let cm_error_mv = 1000*abs(cm_in - vdd/2)
-if ( t_rise < 60n ) | ( t_rise > 825n ) | ( t_fall < 825n ) | ( abs(ramp_rise) > 0.0119 ) | ( abs(ramp_fall) > 0.0119 )
+if ( t_rise < 60n ) | ( t_rise > 1075n ) | ( t_fall < 1075n ) | ( abs(ramp_rise) > 0.0159 ) | ( abs(ramp_fall) > 0.0159 )
   echo "error: a trip point lies outside the ramp or a measure did not run"
   quit 1
 end
