@@ -4,7 +4,7 @@ OTA1 loop gain in the first integrator
 .options method=gear reltol=1e-4
 * The trim switches leave their capacitor plates floating when open.
 .options rshunt=1e10
-.param c1nom=4.454p
+.param c1nom=4.617p
 .csparam vdd={vdd}
 .csparam c1nom={c1nom}
 

@@ -135,17 +135,17 @@ XMirstn rst_n rst avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 XMirstp rst_n rst avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * capacitor arrays
-* C1 is built from one unit of C_nom/200 (22.27 fF). Per side, 152 units are fixed, 3 form
+* C1 is built from one unit of C_nom/200 (23.08 fF). Per side, 152 units are fixed, 3 form
 * the half step, which is out during the search, and the trim bits take 6, 12, 24 and 48, so
 * C1 = C_nom (0.775 + 0.03 code) in conversion.
 
 * positive side
-XCfixp vgp fbn cap_cmim w=3.8u l=3.8u m=152
-XChp swhp fbn cap_cmim w=3.8u l=3.8u m=3
-XCt0p swp0 fbn cap_cmim w=3.8u l=3.8u m=6
-XCt1p swp1 fbn cap_cmim w=3.8u l=3.8u m=12
-XCt2p swp2 fbn cap_cmim w=3.8u l=3.8u m=24
-XCt3p swp3 fbn cap_cmim w=3.8u l=3.8u m=48
+XCfixp vgp fbn cap_cmim w=3.87u l=3.87u m=152
+XChp swhp fbn cap_cmim w=3.87u l=3.87u m=3
+XCt0p swp0 fbn cap_cmim w=3.87u l=3.87u m=6
+XCt1p swp1 fbn cap_cmim w=3.87u l=3.87u m=12
+XCt2p swp2 fbn cap_cmim w=3.87u l=3.87u m=24
+XCt3p swp3 fbn cap_cmim w=3.87u l=3.87u m=48
 * trim switches, RC near 230 ps at slow_cold
 XMt0pn swp0 trim0 vgp avss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMt0pp swp0 trim0_n vgp avdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -165,12 +165,12 @@ XMrpn rstp rst fbn avss sg13_lv_nmos w=24u l=0.3u ng=4 as=6.36p ad=4.56p ps=38.1
 XMrpp rstp rst_n fbn avdd sg13_lv_pmos w=24u l=0.3u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
 * negative side
-XCfixn vgn fbp cap_cmim w=3.8u l=3.8u m=152
-XChn swhn fbp cap_cmim w=3.8u l=3.8u m=3
-XCt0n swn0 fbp cap_cmim w=3.8u l=3.8u m=6
-XCt1n swn1 fbp cap_cmim w=3.8u l=3.8u m=12
-XCt2n swn2 fbp cap_cmim w=3.8u l=3.8u m=24
-XCt3n swn3 fbp cap_cmim w=3.8u l=3.8u m=48
+XCfixn vgn fbp cap_cmim w=3.87u l=3.87u m=152
+XChn swhn fbp cap_cmim w=3.87u l=3.87u m=3
+XCt0n swn0 fbp cap_cmim w=3.87u l=3.87u m=6
+XCt1n swn1 fbp cap_cmim w=3.87u l=3.87u m=12
+XCt2n swn2 fbp cap_cmim w=3.87u l=3.87u m=24
+XCt3n swn3 fbp cap_cmim w=3.87u l=3.87u m=48
 XMt0nn swn0 trim0 vgn avss sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMt0np swn0 trim0_n vgn avdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMt1nn swn1 trim1 vgn avss sg13_lv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
