@@ -44,7 +44,7 @@ build/gds/integrator1.gds: layout/integrator1.py
 extracted: build/extracted/integrator1_merged.spice
 
 build/extracted/integrator1_merged.spice: build/gds/integrator1.gds spice/integrator1.spice scripts/merge_fingers.py
-	signoff extract signoff/integrator1.toml integrator1
+	signoff extract signoff/integrator1.toml -D merged= integrator1
 	$(PYTHON) scripts/merge_fingers.py build/extracted/integrator1.spice $@
 
 test:

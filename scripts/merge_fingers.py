@@ -4,8 +4,8 @@
 Magic lists every MOSFET finger and every MIM unit as a device of its own, which makes the extracted
 integrator1 six times as costly to simulate as its schematic. Fingers that share gate, bulk, model,
 length and width, and whose source and drain land on the same two nets, become one device with the
-summed width, ng fingers and the summed junction areas and perimeters of each net. Equal MIM units on
-the same two plates become one instance with m units. Wiring capacitors and resistors stay as they are.
+summed width, ng fingers and the summed junction areas and perimeters of each net. MIM units, wiring
+capacitors and resistors stay as they are.
 """
 import re
 import sys
@@ -64,11 +64,6 @@ def merge(lines):
             for node, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
                 group["area"][node] = group["area"].get(node, 0.0) + value(given[area])
                 group["perimeter"][node] = group["perimeter"].get(node, 0.0) + value(given[perimeter])
-        elif words[model] == "cap_cmim" and model == 3:
-            given = parameters(words[4:])
-            key = ("mim", words[1], words[2], given["w"], given["l"])
-            group = groups.setdefault(key, {"count": 0, "first": name})
-            group["count"] += 1
         else:
             out.append(line)
     ends = next((i for i, line in enumerate(out) if line.split()[:1] == [".ends"]), None)
@@ -76,17 +71,13 @@ def merge(lines):
         raise NetlistError("no .ends")
     merged = []
     for key, group in groups.items():
-        if key[0] == "mos":
-            _, model, gate, bulk, (drain, source), length, width = key
-            count = group["count"]
-            total = count * value(width)
-            area, perimeter = group["area"], group["perimeter"]
-            merged.append(f"{group['first']} {drain} {gate} {source} {bulk} {model} w={total:.6g} l={length} ng={count} "
-                          f"ad={area[drain]:.6g} pd={perimeter[drain]:.6g} as={area.get(source, area[drain]):.6g} "
-                          f"ps={perimeter.get(source, perimeter[drain]):.6g}")
-        else:
-            _, top, bottom, width, length = key
-            merged.append(f"{group['first']} {top} {bottom} cap_cmim w={width} l={length} m={group['count']}")
+        _, model, gate, bulk, (drain, source), length, width = key
+        count = group["count"]
+        total = count * value(width)
+        area, perimeter = group["area"], group["perimeter"]
+        merged.append(f"{group['first']} {drain} {gate} {source} {bulk} {model} w={total:.6g} l={length} ng={count} "
+                      f"ad={area[drain]:.6g} pd={perimeter[drain]:.6g} as={area.get(source, area[drain]):.6g} "
+                      f"ps={perimeter.get(source, perimeter[drain]):.6g}")
     return out[:ends] + merged + out[ends:]
 
 

@@ -39,10 +39,9 @@ def test_fingers_on_the_same_nets_become_one_device():
     assert "l=0.5u" in devices[1] and "ng=1" in devices[1]
 
 
-def test_mim_units_keep_their_plates():
+def test_mim_units_stay_as_drawn():
     lines = merged(NETLIST)
-    mims = sorted(line.split(None, 1)[1] for line in lines if "cap_cmim" in line)
-    assert mims == ["a b cap_cmim w=3.87u l=3.87u m=2", "b a cap_cmim w=3.87u l=3.87u m=1"]
+    assert [line for line in lines if "cap_cmim" in line] == [line for line in NETLIST.splitlines() if "cap_cmim" in line]
 
 
 def test_other_lines_stay_and_devices_sit_inside_the_cell():
