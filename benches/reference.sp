@@ -13,15 +13,17 @@ Ibias bsup ibias 10u
 
 Xref vref ibias iota1 iota2 iq ilad idac1 idac2 vcm avdd 0 reference
 
-* loads: each DAC's bias input (level shift, source copy and degeneration)
+* loads: each DAC's bias input (Rsh, cascode, source, degeneration)
 Vmd1 idac1 d1 0
-XRsh1 d1 d1g 0 rppd w=1u l=100u b=0 m=1
-XMd1 d1g d1g d1s 0 sg13_lv_nmos w=403.2u l=8u ng=42 as=68.5p ad=68.5p ps=404.6u pd=404.6u
-XRd1 d1s 0 0 rppd w=6.36u l=396u b=0 m=1
+XRsh1 d1 d1g 0 rppd w=2u l=115u b=0 m=1
+XMdc1 d1g d1 d1d 0 sg13_lv_nmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XMds1 d1d d1g d1s 0 sg13_lv_nmos w=67.2u l=6u ng=7 as=22.8p ad=22.8p ps=135u pd=135u
+XRd1 d1s 0 0 rppd w=3.5u l=350u b=0 m=1
 Vmd2 idac2 d2 0
-XRsh2 d2 d2g 0 rppd w=1u l=100u b=0 m=1
-XMd2 d2g d2g d2s 0 sg13_lv_nmos w=345.6u l=8u ng=36 as=58.8p ad=58.8p ps=347u pd=347u
-XRd2 d2s 0 0 rppd w=6.36u l=396u b=0 m=1
+XRsh2 d2 d2g 0 rppd w=2u l=115u b=0 m=1
+XMdc2 d2g d2 d2d 0 sg13_lv_nmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+XMds2 d2d d2g d2s 0 sg13_lv_nmos w=67.2u l=6u ng=7 as=22.8p ad=22.8p ps=135u pd=135u
+XRd2 d2s 0 0 rppd w=3.5u l=350u b=0 m=1
 
 * loads: NMOS diodes of the integrators and the quantizer, ladder into 0.45 V
 Vmo1 iota1 o1 0
