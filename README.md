@@ -76,8 +76,9 @@ ibias; the trim logic runs in Icarus and draws no simulated power.
 After reset the code is 8 and both integrators are held in reset, with both DACs off, until a code is
 applied. The tester trims a part as follows.
 
-1. Power up, start the clock and wait at least 500 ns after the supplies have settled, so that the
-   reference and both common-mode loops have settled (the benches release `rst_n` 500 ns after the ramp).
+1. Power up, start the clock and wait at least 1.7 us after the supply ramp, so that the reference and
+   both common-mode loops have settled (the benches release `rst_n` 1.7 us after the ramp, because
+   OTA1's common mode takes up to about 1.5 us to settle in reset).
 2. Drive 80.4 mV differential into `inp`/`inn` around `vcm`, set `trim` high (and `load` low), then
    release `rst_n`. The logic takes its mode at the first clock edge after the release, so `trim`, `load`
    and `code_in` must be stable before it.
