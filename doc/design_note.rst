@@ -55,17 +55,23 @@ Offsets of the random parts add by root sum of squares, the rest adds directly.
    * - OTA1's ramp lag over the corners, around the value that the centring at tt takes out
      - ±0.3 %
      - ``tone.rc_error_pct`` at every corner
-   * - rppd drift after a 27 C trim
-     - +1.0 %, -0.8 %
+   * - drift after a 27 C trim (first cut's integrator, tt)
+     - +1.7 %, -1.1 %
      - ``make trim-mismatch``
    * - Random parts by root sum of squares
      - ±2.4 %
      - 
    * - Total
-     - ±5.2 %
+     - ±5.9 %
      - of ±6 %
 
 OTA1's ramp lag makes the search see a slightly larger RC than the conversion has, about 1 %. The unit
 capacitor is sized so that the search lands on code 8 at tt with this lag included, so the lag is part
 of the centring and not of the budget. The comparator's own locked rows allow 15 mV, which would overrun
 the budget, so the tighter project row on the whole threshold is what holds it.
+
+Where the budget stands: OTA1's offset is inside its line (3 sigma of 0.55 mV to 0.58 mV in 20-sample
+runs), but the whole top threshold gives about 18 mV at 3 sigma at slow_cold, over twice its 8 mV, and
+with it the sum reaches about 7.8 %. About 5 mV of that threshold's sigma comes from the vref-to-ladder
+chain, so the comparator, the ladder and the reference all need to improve. The row ``threshold_top``
+and the trim mismatch runs stay open until then.

@@ -80,3 +80,70 @@ benches below ran on commit d782ed8 (``signoff sim sweeps/crossed.toml ota1 ota2
 All seven trip points stayed within 4 mV of ideal at every crossing. OTA2's common-mode loop misses its
 margin by 0.6 deg at slow_fastrc (code 15), and the case stays in ``signoff/pending``. The DAC and trim
 benches at the crossings are below.
+
+Headroom at -3 dBFS
+-------------------
+
+The tone bench with its amplitude raised to -3 dBFS (0.3536 V differential peak), one run per line,
+on integrator 2 of commit 1b55fe3 with the first cut's integrator 1 and DAC. The figure is the least
+distance of any integrator output from either rail over the 160 conversion cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - R21 C2 error at the code
+     - x2 peak, differential
+     - ``tone.headroom_mv``
+   * - slow_hot
+     - 0
+     - -7.3 %
+     - 0.70 V
+     - 185.1
+   * - slow_cold
+     - 1
+     - -5.4 %
+     - 0.82 V
+     - **123.9 (missed)**
+   * - slow_cold, code 3 loaded, no search
+     - 3
+     - +1.6 %
+     - 0.76 V
+     - 159.2
+
+OTA2's output stage still has 64 dB of gain 150 mV from either rail at slow_cold, so the loop asks for
+more swing than planned. The reasons are a code two steps short of integrator 2's best at slow_cold and
+OTA2's gain-bandwidth of 212 MHz (slow_cold) against the 300 MHz planned
+(``doc/failures/headroom-minus3dbfs.rst``).
+
+Trim centring and drift
+-----------------------
+
+``sweeps/trim.toml`` holds the trim benches outside CI: ``trim`` searches and verifies at a corner, and
+``trim_drift`` searches at the corner and then loads the code found and verifies it at -20 C and 85 C.
+Single runs without mismatch so far:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code
+     - RC error
+   * - integrator 1 of the first cut, tt, ``trim_drift`` (commit a221790)
+     - 6
+     - -2.39 % at 27 C, -3.51 % at -20 C, -0.72 % at 85 C
+   * - this cut's integrator 1 with a 3.87 um unit, first cut's DAC, tt, ``trim`` releasing 1 us after
+       the ramp (commit d66b549)
+     - 7
+     - +0.10 %
+   * - the same with a 3.8 um unit (commit 0c2921e)
+     - 9
+     - +2.37 %
+   * - the 3.8 um unit with the cascoded DAC, release 500 ns after the ramp
+     - 7
+     - -3.61 %
+
+The drift from a 27 C trim on the first cut's integrator was -1.1 % at -20 C and +1.7 % at 85 C, more than
+the +1.0 % that rppd alone gives, and the trim budget in the design note takes it. The 20-sample
+mismatch runs (``make trim-mismatch``) have not been run on this cut and stay in ``signoff/pending``.
