@@ -146,9 +146,11 @@ is on the list of open rows, `signoff/pending`, which CI prints.
 |---|---|
 | `spice/` | one subcircuit per block: integrator1, integrator2, comparator, ladder, dac, reference (the leaf cells), quantizer, clock and the top level luzdeltasigma |
 | `rtl/trim_search.sv` | the trim search logic |
+| `layout/integrator1.py` | the layout of integrator1, drawn with the kit's PCells (`make layout`) |
+| `scripts/merge_fingers.py` | merges the fingers of Magic's extraction back into multi-finger devices for simulation |
 | `benches/` | ngspice decks, one per bench, and the includes that the transient decks share |
 | `luzds/` | measurements: spectra, one-bin DFT, headroom, start-up, RC after trim; the trim drift bench |
 | `scripts/gmid_tables.py`, `tables/` | gm/ID tables from ngspice sweeps at the four corners |
 | `signoff/` | the sign-off configurations, the locked limits and the open rows |
 | `sweeps/` | configurations of the runs outside CI: crossed corners, trim under mismatch and drift |
-| `doc/` | design note, design review, recorded runs and notes on design failures |
+| `doc/` | design note, design review, recorded runs (`runs.rst`), notes on design failures, layout plot |
