@@ -5,6 +5,54 @@ This note explains what the netlists and benches of luzdeltasigma cannot say on 
 that the blocks reach are in the README's results table, and the findings of the design reviews are in
 ``design_review.rst``.
 
+Integrator 1
+------------
+
+OTA1 is a folded-cascode first stage with a class-A output and Miller compensation. Its offset sets a
+line of the trim budget, so every device that can add one is long: the input pair (400u/1.3u), the
+fold sources (2 um) and the sinks (6 um). The fast common-mode loop drives the input pair's tail instead
+of a part of the fold sources, which takes its mismatch out of the differential path, and a slow loop
+trims the fold current. The fixed fold sources carry less than the sinks, so with the pair off the first
+stage pulls its outputs down and the integrator cannot lock at a rail in reset. The price is a slow
+start-up: after power-up the outputs reach vcm only 0.9 us to 1.5 us later, which is why the tester
+waits 1.7 us before the search.
+
+C1 is 200 units of one MIM per side at the nominal value (152 fixed, 3 for the half step, 6, 12, 24 and
+48 for the bits), and R1 is four rppd segments per side. The reset switch closes through a 1.6 kOhm
+resistor, because a bare switch left OTA1 with 30 to 35 deg in the reset network at fast_cold.
+
+The layout (``layout/integrator1.py``, ``doc/integrator1_layout.png``) places every device in one row
+above a routing channel, with C1's arrays at the end. Magic extracts each finger and each MIM unit as a
+device of its own, which made the extracted netlist six times as costly as the schematic, so
+``scripts/merge_fingers.py`` merges the fingers of one device back into one multi-finger device with the
+summed junction areas, and integrator1's configuration signs off on that netlist.
+
+Integrator 2
+------------
+
+OTA2 has the same topology as OTA1. In reset, a switch and a 5.0 kOhm resistor Rr close across C2
+alone and Rz stays in the loop, so OTA2's feedback factor in reset is about 0.33. Shorting C2 and Rz
+together made OTA2 a follower, which rang at 300 MHz through every search. In reset, integrator 2 is an
+inverting amplifier with a gain of about 1.9 from integrator 1, so x2 clips near a rail during the
+search, which is harmless because the quantizer reads integrator 1 then. The DACs stay off until the
+release, because DAC2's current through Rr would otherwise leave C2 charged. C2 is built from 200 units
+of 2.46 fF at nominal, and each unused trim capacitor is parked at zero volts by a small switch, because a
+floating array node stopped every operating point.
+
+DACs and quantizer
+------------------
+
+The DACs are the first cut's: rppd-degenerated NMOS units with PMOS common-mode sources, all of which
+keep running while the DAC is off and dump their current into a node at avdd/2. A cascoded version met
+its own bench, but its bias lines, which carry some 20000 um2 of gate, settle over 1.2 us to 2.1 us
+after power-up, and while they do DAC1 leaks into integrator 1 and moves the search. It is described in
+``doc/failures/dac-bias-slow-start.rst``.
+
+The quantizer subtracts each threshold in a current-biased resistor string on each input, so every
+comparator trips at zero differential with its inputs at vcm. In trim mode the input switch puts
+integrator 1 on the strings, and the top comparator's trip point is then the whole chain from vref to
+the comparator, which the threshold bench measures under mismatch.
+
 Trim
 ----
 
