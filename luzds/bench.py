@@ -20,17 +20,21 @@ def run_dir():
     return Path(folder)
 
 
-def post(bench_name, waves_name, measure):
-    """Run a bench's measurement on its run folder and print the figures; 1 when it cannot measure."""
+def report(bench_name, work):
+    """Run work on the bench's run folder and print its figures; 1 when it cannot measure."""
     try:
-        folder = run_dir()
-        figures = measure(folder / waves_name, folder / "run.log")
+        figures = work(run_dir())
     except MeasurementError as error:
         print(f"{bench_name}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def post(bench_name, waves_name, measure):
+    """A deck bench's measurement of the waves and log in its run folder."""
+    return report(bench_name, lambda folder: measure(folder / waves_name, folder / "run.log"))
 
 
 def transient_cpu_seconds(log_path):

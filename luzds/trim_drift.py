@@ -59,19 +59,15 @@ def measure(folder, header, netlist, root):
     return figures
 
 
+def drift(folder):
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasurementError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+    return measure(folder, header, netlist, Path.cwd())
+
+
 def main():
-    try:
-        folder = bench.run_dir()
-        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-        if not header or not netlist:
-            raise MeasurementError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
-        figures = measure(folder, header, netlist, Path.cwd())
-    except MeasurementError as error:
-        print(f"trim_drift: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.report("trim_drift", drift)
 
 
 if __name__ == "__main__":

@@ -143,30 +143,27 @@ def test_rc_error_reads_the_trim_input_from_the_log(tmp_path):
     assert tone.measure(tmp_path / "tone_waves.txt", tmp_path / "run.log")["rc_error_pct"] == pytest.approx(-50, abs=0.1)
 
 
-def test_swapped_integrator_outputs_fail(tmp_path):
-    columns = bench_waves(np.full(160, 3))
+def swap_integrator_outputs(columns):
     columns["v(xdut.x1p)"], columns["v(xdut.x1n)"] = columns["v(xdut.x1n)"], columns["v(xdut.x1p)"]
-    write_waves(tmp_path / "tone_waves.txt", columns)
-    write_log(tmp_path / "run.log")
-    with pytest.raises(MeasurementError, match="did not rise"):
-        tone.measure(tmp_path / "tone_waves.txt", tmp_path / "run.log")
 
 
-def test_search_unfinished_at_the_measure_fails(tmp_path):
-    columns = bench_waves(np.full(160, 3))
+def never_done(columns):
     columns["v(done)"] = np.zeros_like(columns["time"])
-    write_waves(tmp_path / "tone_waves.txt", columns)
-    write_log(tmp_path / "run.log")
-    with pytest.raises(MeasurementError, match="had not finished"):
-        tone.measure(tmp_path / "tone_waves.txt", tmp_path / "run.log")
 
 
-def test_missing_verify_step_fails(tmp_path):
-    columns = bench_waves(np.full(160, 3))
+def no_verify_step(columns):
     columns["v(lmeasure)"] = columns["v(lsearch)"]
+
+
+@pytest.mark.parametrize("damage, message", [(swap_integrator_outputs, "did not rise"),
+                                             (never_done, "had not finished"),
+                                             (no_verify_step, "verify steps")])
+def test_broken_trim_waveforms_fail(tmp_path, damage, message):
+    columns = bench_waves(np.full(160, 3))
+    damage(columns)
     write_waves(tmp_path / "tone_waves.txt", columns)
     write_log(tmp_path / "run.log")
-    with pytest.raises(MeasurementError, match="verify steps"):
+    with pytest.raises(MeasurementError, match=message):
         tone.measure(tmp_path / "tone_waves.txt", tmp_path / "run.log")
 
 
