@@ -1,7 +1,6 @@
 """Figures of the tone bench: RC error after trim, tone level, integrator headroom, start-up and CPU time."""
 import sys
 
-
 from . import bench, trim
 from .spectrum import level_dbfs, one_bin_amplitude
 from .waves import MeasurementError, falling_edges, read_wrdata, rising_edges
