@@ -118,8 +118,8 @@ capacitor is sized so that the search lands on code 8 at tt with this lag includ
 of the centring and not of the budget. The comparator's own locked rows allow 15 mV, which would overrun
 the budget, so the tighter project row on the whole threshold is what holds it.
 
-Where the budget stands: OTA1's offset is inside its line (3 sigma of 0.55 mV to 0.58 mV in 20-sample
-runs), but the whole top threshold gives about 18 mV at 3 sigma at slow_cold, over twice its 8 mV, and
-with it the sum reaches about 7.8 %. About 5 mV of that threshold's sigma comes from the vref-to-ladder
+Where the budget stands: OTA1's offset is inside its line (3 sigma of 0.58 mV to 0.62 mV in CI's
+20-sample runs), but the whole top threshold spreads from -20 mV to +18 mV at 3 sigma at slow_cold
+(sigma 6.3 mV), over twice its 8 mV, and with it the sum reaches about 8.3 %. About 5 mV of that threshold's sigma comes from the vref-to-ladder
 chain, so the comparator, the ladder and the reference all need to improve. The row ``threshold_top``
 and the trim mismatch runs stay open until then.

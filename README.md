@@ -33,43 +33,47 @@ integrator reaches the top threshold (3Δ) at the 16th cycle.
 
 ## Results
 
-Every figure below comes from transistor-level schematics (no layout is drawn yet) simulated in ngspice
-with the kit's models and junction areas, through `signoff`. Two kinds of run made them. Run A is a whole
-`signoff run signoff/luzdeltasigma.toml` on commit 842db03. Runs B are `signoff sim` of single benches
-on later commits (named in the table), made after the reference bench, the noise bench, OTA2's
-common-mode integrator and the quantizer changed. CI repeats all of them at the four locked corners
-(tt, slow_cold, slow_hot, fast_cold).
+The figures below come from one CI run (`bash .ci/run` from a clean clone of commit 6170006, with an
+empty HOME, on an 8-core machine), through `signoff`. integrator1 is judged on its extracted netlist in
+its own configuration (`signoff/integrator1.toml`); every other figure is from schematics with junction
+areas and estimated wire loads. The commits after 6170006 change only documents, the open rows and the
+noise bench's time-out. The stretch rows are printed and gate nothing.
 
 | Row (figure) | Limit | tt | slow_cold | slow_hot | fast_cold | Made by |
 |---|---|---|---|---|---|---|
 | Peak SNDR, model (`model.sndr_db`) | ≥ 68 dB | | | | | not built: the real-number model comes later |
-| Input-referred noise, 1 kHz to 1 MHz (`noise.vn_uvrms`, .noise estimate) | ≤ 60 µVrms (stretch 45) | 41.9 | 40.4 | 48.3 | 36.4 | runs B, noise bench of 1e57575 |
-| RC error after trim (`trim.rc_error_pct`) | ±6 % | -2.61 (code 6) | -1.35 (code 1) | -1.98 (code 0) | -0.48 (code 15) | runs B, trim bench of a9770c0 |
-| OTA1 DC gain (`ota1.gain_db`) | ≥ 60 dB | 76.0 | 77.6 | 72.6 | 78.4 | run A |
-| OTA1 phase margin (`ota1.pm_deg`) | ≥ 55° | 76.5 | 80.5 | 80.2 | 70.9 | run A |
-| OTA1 gain, 20 mismatch samples a corner | ≥ 60 dB | | | 72.3 (least) | | run A |
-| OTA1 phase margin, 20 mismatch samples a corner | ≥ 55° | | | | 69.2 (least) | run A |
-| OTA1 common-mode loop margin (`ota1.cmfb_pm_deg`) | ≥ 45° | 53.6 | 59.8 | 57.1 | 49.0 | run A |
-| OTA2 phase margin (`ota2.pm_deg`) | ≥ 55° | 68.0 | 69.7 | 75.6 | 61.1 | runs B, integrator2 of 1e57575 |
-| OTA2 common-mode loop margin (`ota2.cmfb_pm_deg`) | ≥ 45° | 54.9 | 56.6 | 54.6 | 50.6 | runs B, integrator2 of 1e57575 |
-| Reference loop margin (`reference.pm_deg`) | ≥ 45° | 74.3 | 77.2 | 78.6 | 67.2 | runs B, reference bench of 1e57575 |
-| Comparator decision, 5 mV overdrive (`quantizer.resolve_ns`) | ≤ 7.81 ns | 0.32 | 0.57 | 0.56 | 0.21 | runs B, quantizer of e7f8cfb |
-| Comparator rising trip, 3σ of 30 samples (`comparator_offset.trip_rise_mv`) | ±15 mV | | 11.0 | | | run A |
-| Comparator falling trip, 3σ of 30 samples (`comparator_offset.trip_fall_mv`) | ±15 mV | | 10.1 | | | run A |
-| Integrator headroom, -6 dBFS tone (`tone.headroom_mv`) | ≥ 150 mV | 243 | 262 | 185 | 371 | runs B, tone bench of 3fe3e32 |
-| Tone level, one-bin DFT (`tone.level_dbfs`) | -6.5 to -5.5 dBFS | -5.91 | -5.79 | -5.80 | -5.92 | runs B, tone bench of 3fe3e32 |
+| Input-referred noise (`noise.vn_uvrms`, .noise estimate) | ≤ 60 µVrms | open | open | open | open | the bench did not finish with this cut's OTA1 (`signoff/pending`) |
+| RC error after trim (`tone.rc_error_pct`) | ±6 % | +0.31 (code 7) | +2.09 (code 2) | +1.26 (code 1) | -0.20 (code 15) | CI run, tone bench |
+| R21 C2 error at that code (`tone.rc2_error_pct`, own row) | ±6 % | **+8.38** | **+10.05** | **+12.24** | **+6.20** | CI run, tone bench (open) |
+| Verify step passes (`tone.trim_pass`, own row) | 1 | 1 | 1 | 1 | 1 | CI run, tone bench |
+| OTA1 DC gain, extracted (`ota1.gain_db`) | ≥ 60 dB | 78.8 | 81.7 | 75.6 | 80.9 | CI run, integrator1 configuration |
+| OTA1 phase margin, extracted (`ota1.pm_deg`) | ≥ 55° | 63.1 | 69.7 | 68.0 | 56.1 | CI run, integrator1 configuration |
+| OTA1 DC gain, schematic, and least of 20 mismatch samples | ≥ 60 dB | 78.8 / 78.3 | 81.7 / 81.5 | 75.6 / 75.1 | 80.9 / 80.3 | CI run |
+| OTA1 phase margin, schematic, and least of 20 mismatch samples | ≥ 55° | 68.0 / 66.6 | 74.7 / 72.5 | 72.8 / 71.8 | 61.3 / 59.5 | CI run |
+| OTA1 input offset, 3σ of 20 samples (`ota1.offset_mv`, own row) | ±1 mV | 0.60 | 0.61 | 0.62 | 0.58 | CI run |
+| OTA1 common-mode loop margin (`ota1.cmfb_pm_deg`) | ≥ 45° | 55.6 | 61.0 | 56.5 | 53.2 | CI run |
+| OTA1 margin in reset (`ota1.reset_pm_deg`, own row) | ≥ 45° | 64.8 | 73.8 | 69.3 | 58.4 | CI run |
+| OTA2 phase margin (`ota2.pm_deg`) | ≥ 55° | 63.8 | 66.7 | 70.8 | 57.5 | CI run |
+| OTA2 common-mode loop margin (`ota2.cmfb_pm_deg`) | ≥ 45° | 54.8 | 56.6 | 54.5 | 50.6 | CI run |
+| OTA2 margin in reset (`ota2.reset_pm_deg`, own row) | ≥ 45° | 59.2 | 64.1 | 66.4 | 52.7 | CI run |
+| Reference loop margin (`reference.pm_deg`) | ≥ 45° | 74.3 | 77.2 | 78.6 | 67.2 | CI run |
+| Comparator decision, 5 mV overdrive (`quantizer.resolve_ns`) | ≤ 7.81 ns | 0.32 | 0.57 | 0.56 | 0.21 | CI run |
+| Comparator trip points, 3σ of 30 samples (`comparator_offset.trip_rise_mv`, `trip_fall_mv`) | ±15 mV | | -8.7 to +10.7 (rise), -9.2 to +10.0 (fall) | | | CI run |
+| Whole top threshold, 3σ of 30 samples (`threshold.top_error_mv`, own row) | ±8 mV | | **-20.0 to +17.8** (σ 6.3 mV) | | | CI run (open) |
+| Integrator headroom, -6 dBFS tone (`tone.headroom_mv`) | ≥ 150 mV | 320 | 279 | 237 | 419 | CI run, tone bench |
+| Tone level, one-bin DFT (`tone.level_dbfs`) | -6.5 to -5.5 dBFS | -5.92 | -5.84 | -5.88 | -5.93 | CI run, tone bench |
 | Tone against the model (`tone.model_error_db`) | ±0.5 dB | | | | | not built: waits for the model |
-| Common-mode start-up (`tone.startup_ns`) | ≤ 400 ns | 134 | 235 | 156 | 104 | runs B, tone bench of 3fe3e32 |
-| SNDR, transistors, -3 dBFS (`conversion.sndr_db`) | ≥ 68 dB | 71.2 | | | | run B, conversion bench of 3fe3e32 (512 cycles from the 128th after release, 2.9 s of CPU a cycle) |
-| Supply power while converting (`conversion.power_mw`) | ≤ 3.6 mW | 2.37 | | | | run B, conversion bench of 3fe3e32 (512 cycles from the 128th after release, 2.9 s of CPU a cycle) |
+| Common-mode start-up (`tone.startup_ns`) | ≤ 400 ns | **1112** | **1550** | **1504** | **916** | CI run, tone bench (open) |
+| SNDR, transistors, -3 dBFS (`conversion.sndr_db`) | ≥ 68 dB | open | | | | the conversion run had not finished when the cut closed |
+| Supply power while converting (`conversion.power_mw`) | ≤ 3.6 mW | open | | | | as above |
 | Trim logic bench, reset test, flow (`logic.*`, `flow.*`) | 0 failures, 0 unknowns, no violation, slack ≥ 0 | | | | | not built yet |
 
-Not built yet, and listed in `signoff/pending`: the real-number model and its two rows, the trim
-logic's own bench and flow, and the layout of integrator1. The stretch rows are printed and gate
-nothing: the noise stretch (45 uVrms) is missed at slow_hot (48.3). The trim codes are those that the
-search found, and the RC error is measured after the search on a copy of the first integrator at that
-code (the trim bench). Power is the mean from avdd and dvdd over the record, with the bench's 10 uA
-ibias; the trim logic runs in Icarus and draws no simulated power.
+integrator1's layout passes drc, lvs and pex in `signoff/integrator1.toml`, whose planted layout fault
+(two trim buses swapped) is caught by lvs. The tone bench's search and conversion cost 4.1 s to 4.8 s of
+CPU a clock cycle. Runs outside CI (crossed corners, -3 dBFS headroom, trim centring and drift) are in
+`doc/runs.rst`.
+
+![integrator1 layout](doc/integrator1_layout.png)
 
 ## Trim and the stored code
 
