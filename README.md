@@ -36,8 +36,8 @@ integrator reaches the top threshold (3Δ) at the 16th cycle.
 The figures below come from one CI run (`bash .ci/run` from a clean clone of commit 6170006, with an
 empty HOME, on an 8-core machine), through `signoff`. integrator1 is judged on its extracted netlist in
 its own configuration (`signoff/integrator1.toml`); every other figure is from schematics with junction
-areas and estimated wire loads. The commits after 6170006 change only documents, the open rows and the
-noise bench's time-out. The stretch rows are printed and gate nothing.
+areas and estimated wire loads. The commits after 6170006 change documents and the open rows, cut the
+noise bench's time-out, put the conversion deck back on gear and mend the CPU time that CI prints. The stretch rows are printed and gate nothing.
 
 | Row (figure) | Limit | tt | slow_cold | slow_hot | fast_cold | Made by |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ noise bench's time-out. The stretch rows are printed and gate nothing.
 | Tone level, one-bin DFT (`tone.level_dbfs`) | -6.5 to -5.5 dBFS | -5.92 | -5.84 | -5.88 | -5.93 | CI run, tone bench |
 | Tone against the model (`tone.model_error_db`) | ±0.5 dB | | | | | not built: waits for the model |
 | Common-mode start-up (`tone.startup_ns`) | ≤ 400 ns | **1112** | **1550** | **1504** | **916** | CI run, tone bench (open) |
-| SNDR, transistors, -3 dBFS (`conversion.sndr_db`) | ≥ 68 dB | open | | | | the conversion run had not finished when the cut closed |
+| SNDR, transistors, -3 dBFS (`conversion.sndr_db`) | ≥ 68 dB | open | | | | the conversion deck stopped at 1.07 us with "timestep too small" under trap; it is back on gear, not yet run |
 | Supply power while converting (`conversion.power_mw`) | ≤ 3.6 mW | open | | | | as above |
 | Trim logic bench, reset test, flow (`logic.*`, `flow.*`) | 0 failures, 0 unknowns, no violation, slack ≥ 0 | | | | | not built yet |
 
