@@ -58,7 +58,7 @@ def merge(lines):
         if MOS.match(words[model]) and model == 5:
             drain, gate, source, bulk = words[1:5]
             given = parameters(words[6:])
-            key = ("mos", words[5], gate, bulk, tuple(sorted((drain, source))), given["l"], given["w"])
+            key = (words[5], gate, bulk, tuple(sorted((drain, source))), given["l"], given["w"])
             group = groups.setdefault(key, {"count": 0, "area": {}, "perimeter": {}, "first": name})
             group["count"] += 1
             for node, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
@@ -71,7 +71,7 @@ def merge(lines):
         raise NetlistError("no .ends")
     merged = []
     for key, group in groups.items():
-        _, model, gate, bulk, (drain, source), length, width = key
+        model, gate, bulk, (drain, source), length, width = key
         count = group["count"]
         total = count * value(width)
         area, perimeter = group["area"], group["perimeter"]
