@@ -23,3 +23,13 @@ stepping alone took about 9 minutes of a CI run. The bench now asks for the tran
 directly (``optran 0 0 0 100n 10u 0``) and checks its result: both outputs near balance, and the
 common modes of both outputs and both virtual grounds near vcm. At fast_cold the run took 69 s and gave
 the same figure as before (36.39 uVrms).
+
+With the low-offset OTA1 the transient operating point no longer finished within 40 minutes (CI run of
+6170006), and the stepped nulling ops that followed the first one fell back to it. The bench now holds
+each integrator with a 1 MH noiseless inductor across its feedback branch again, as first tried, and
+reaches the operating point by Newton alone: rshunt of 1 GOhm, up to 1000 iterations and no gmin
+stepping. Gmin stepping failed at every corner and source stepping at slow_cold, and the transient
+operating point can't charge such inductors. Both outputs now sit within a few microvolts of balance,
+so the check was tightened from 150 mV to 20 mV. Each corner takes about 15 s, and the nulling
+currents and their stepped resistors are gone. The inductors leave the first stage its full gain in
+the band, so the figure is no longer inflated below 34 kHz.
