@@ -1,6 +1,8 @@
 * comparator_offset: trip points of the top comparator under a slow differential ramp
 
-.options method=gear reltol=1e-4
+* reltol 1e-3 with KLU and a free time step (0.5 ns print step) moved the trip points by 0.01 mV
+* against reltol 1e-4 with 50 ps steps, at a quarter of the CPU time
+.options method=gear reltol=1e-3 klu
 .csparam vdd={vdd}
 .csparam dvdd={dvdd}
 
@@ -40,7 +42,7 @@ XDUT inp inn clk outp outn vbn avdd 0 dvdd 0 comparator
 cloadp outp 0 3f
 cloadn outn 0 3f
 
-.tran 50p 2150n
+.tran 0.5n 2150n
 .control
 set num_threads=1
 save v(outp) v(ramp) v(inp) v(inn)
