@@ -84,6 +84,34 @@ Icinjn 0 coutn dc 0 ac 0
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(coutp)={vdd/2} v(coutn)={vdd/2}
 .nodeset v(vgp)={vdd/2} v(vgn)={vdd/2} v(cvgp)={vdd/2} v(cvgn)={vdd/2}
 
+* inner nodes of OTA1 at each supply, named as in the schematic and as in the extracted netlist
+* With them every operating point converges by plain Newton iteration in a fraction of a second.
+* Without them it went through gmin and source stepping, and in reset at slow_cold it fell back to
+* a transient operating point that stopped with the outputs at a rail. The values are literal,
+* because ngspice rejects an expression on a node that the netlist lacks.
+.if (vdd < 1.1)
+.nodeset v(xdut.xamp.cmslow)=0.55 v(xdut.xamp.cmsref)=0.53 v(xdut.xamp.o1n)=0.53 v(xdut.xamp.o1p)=0.53 v(xdut.xamp.cmbal)=0.53 v(xdut.xamp.cmref)=0.53
+.nodeset v(xdut.xamp.foldn)=0.84 v(xdut.xamp.foldp)=0.84 v(xdut.xamp.tail)=0.24 v(xdut.xamp.cmstail)=0.18 v(xdut.xamp.cmtail)=0.17 v(xdut.xamp.cmn)=0.44
+.nodeset v(xdut.xamp_cmslow)=0.55 v(xdut.xamp_cmsref)=0.53 v(xdut.xamp_o1n)=0.53 v(xdut.xamp_o1p)=0.53 v(xdut.xamp_cmbal)=0.53 v(xdut.xamp_cmref)=0.53
+.nodeset v(xdut.xamp_foldn)=0.84 v(xdut.xamp_foldp)=0.84 v(xdut.xamp_tail)=0.24 v(xdut.xamp_cmstail)=0.18 v(xdut.xamp_cmtail)=0.17 v(xdut.xamp_cmn)=0.44
+.nodeset v(xcm.cmslow)=0.55 v(xcm.cmsref)=0.53 v(xcm.o1n)=0.53 v(xcm.o1p)=0.53 v(xcm.cmbal)=0.53 v(xcm.cmref)=0.53
+.nodeset v(xcm.foldn)=0.84 v(xcm.foldp)=0.84 v(xcm.tail)=0.24 v(xcm.cmstail)=0.18 v(xcm.cmtail)=0.17 v(xcm.cmn)=0.44
+.elseif (vdd > 1.25)
+.nodeset v(xdut.xamp.cmslow)=0.85 v(xdut.xamp.cmsref)=0.85 v(xdut.xamp.o1n)=0.85 v(xdut.xamp.o1p)=0.85 v(xdut.xamp.cmbal)=0.85 v(xdut.xamp.cmref)=0.85
+.nodeset v(xdut.xamp.foldn)=1.06 v(xdut.xamp.foldp)=1.06 v(xdut.xamp.tail)=0.41 v(xdut.xamp.cmstail)=0.36 v(xdut.xamp.cmtail)=0.35 v(xdut.xamp.cmn)=0.37
+.nodeset v(xdut.xamp_cmslow)=0.85 v(xdut.xamp_cmsref)=0.85 v(xdut.xamp_o1n)=0.85 v(xdut.xamp_o1p)=0.85 v(xdut.xamp_cmbal)=0.85 v(xdut.xamp_cmref)=0.85
+.nodeset v(xdut.xamp_foldn)=1.06 v(xdut.xamp_foldp)=1.06 v(xdut.xamp_tail)=0.41 v(xdut.xamp_cmstail)=0.36 v(xdut.xamp_cmtail)=0.35 v(xdut.xamp_cmn)=0.37
+.nodeset v(xcm.cmslow)=0.85 v(xcm.cmsref)=0.85 v(xcm.o1n)=0.85 v(xcm.o1p)=0.85 v(xcm.cmbal)=0.85 v(xcm.cmref)=0.85
+.nodeset v(xcm.foldn)=1.06 v(xcm.foldp)=1.06 v(xcm.tail)=0.41 v(xcm.cmstail)=0.36 v(xcm.cmtail)=0.35 v(xcm.cmn)=0.37
+.else
+.nodeset v(xdut.xamp.cmslow)=0.7 v(xdut.xamp.cmsref)=0.7 v(xdut.xamp.o1n)=0.7 v(xdut.xamp.o1p)=0.7 v(xdut.xamp.cmbal)=0.7 v(xdut.xamp.cmref)=0.7
+.nodeset v(xdut.xamp.foldn)=0.93 v(xdut.xamp.foldp)=0.93 v(xdut.xamp.tail)=0.35 v(xdut.xamp.cmstail)=0.29 v(xdut.xamp.cmtail)=0.28 v(xdut.xamp.cmn)=0.39
+.nodeset v(xdut.xamp_cmslow)=0.7 v(xdut.xamp_cmsref)=0.7 v(xdut.xamp_o1n)=0.7 v(xdut.xamp_o1p)=0.7 v(xdut.xamp_cmbal)=0.7 v(xdut.xamp_cmref)=0.7
+.nodeset v(xdut.xamp_foldn)=0.93 v(xdut.xamp_foldp)=0.93 v(xdut.xamp_tail)=0.35 v(xdut.xamp_cmstail)=0.29 v(xdut.xamp_cmtail)=0.28 v(xdut.xamp_cmn)=0.39
+.nodeset v(xcm.cmslow)=0.7 v(xcm.cmsref)=0.7 v(xcm.o1n)=0.7 v(xcm.o1p)=0.7 v(xcm.cmbal)=0.7 v(xcm.cmref)=0.7
+.nodeset v(xcm.foldn)=0.93 v(xcm.foldp)=0.93 v(xcm.tail)=0.35 v(xcm.cmstail)=0.29 v(xcm.cmtail)=0.28 v(xcm.cmn)=0.39
+.endif
+
 .control
 echo "c1nom_pf = $&c1nom"
 
@@ -269,12 +297,12 @@ let half = vdd / 2
 alter @vavdd[pwl] = [ 0 0 100e-9 $&vdd ]
 alter @vramp[pwl] = [ 0 0 100e-9 $&vdd ]
 alter @vcmsrc[pwl] = [ 0 0 100e-9 $&half ]
-tran 0.5n 2u
+tran 1n 1u 0 2n
 let cmerr = abs((v(outp) + v(outn)) / 2 - v(vcm))
 let leave = 0
 let final = 1e9
 meas tran leave when cmerr=0.01 fall=last
-meas tran final avg cmerr from=1.9u to=2u
+meas tran final avg cmerr from=0.9u to=1u
 if final = 1e9
   echo "the start-up measure failed"
   quit 1

@@ -87,19 +87,27 @@ XMc6 cmn cmn avss avss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XM0c tail cmn avss avss sg13_lv_nmos w=28u l=0.5u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
 
 * slow common-mode integrator
-* Integrates the remaining common-mode error on Cslow and sets the fold
-* current through M3s and M4s. It crosses the fast loop near 1 MHz.
-* 2.5 uA
-XMs0 cmstail ibias avss avss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Integrates the remaining common-mode error on Cslow and the M3s and M4s gates and sets the
+* fold current through M3s and M4s. It crosses the fast loop a few MHz below that loop's own
+* crossover.
+* 7.5 uA, so the loop settles within 250 ns of power-up
+XMs0 cmstail ibias avss avss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * long for offset, this pair sets the DC common mode
 XMs1 cmslow cmsense cmstail avss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMs2 cmsref vcm cmstail avss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * mirror load for gain
 XMs3 cmslow cmsref avdd avdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMs4 cmsref cmsref avdd avdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2 pF to avdd, so M3s and M4s start off at power-up
-* Hung from vbp, it stopped the trim bench at 69 ns with "timestep too small".
-XCslow cmslow avdd cap_cmim w=36.5u l=36.5u
+* 2 pF to avss
+* Against the gate capacitance of M3s and M4s to avdd it holds cmslow near 0.6 avdd during the
+* supply ramp, close to where the loop settles, so the fold sources start on.
+XCslow cmslow avss cap_cmim w=36.5u l=36.5u
+* start-up clamps, off in operation (o1 sits within 30 mV of cmslow)
+* With the outputs at the upper rail o1 falls to avss, and they pull cmslow down until the fold
+* sources balance. They also remove the state in which the slow pair's tail rises with its input
+* and cannot pull cmslow low enough. Small, because only Cslow and the M3s and M4s gates are moved.
+XMsun avss o1n cmslow avdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsup avss o1p cmslow avdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends integrator1_ota
 
