@@ -1,6 +1,6 @@
 luzdeltasigma conversion: stored code loaded after power-up, then a long -3 dBFS record
 .param ts=15.625n
-.param trel=1800n
+.param trel=600n
 * the code that the search finds at tt (tone bench)
 .param code=7
 * -3 dBFS of 1.0 Vpp differential, 3 periods in the record. The record is 512 cycles because the

@@ -1,6 +1,6 @@
 luzdeltasigma tone: supply ramp, trim search and verify, then 160 cycles of a -6 dBFS 1 MHz tone
 .param ts=15.625n
-.param trel=1800n
+.param trel=600n
 .param vtrim=80.4m
 * -6 dBFS of 1.0 Vpp differential
 .param amp=0.2506

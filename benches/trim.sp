@@ -1,6 +1,6 @@
 luzdeltasigma trim: search and verify, or verify a stored code, with R1 C1 from integrator 1's ramp
 .param ts=15.625n
-.param trel=1800n
+.param trel=600n
 .param vtrim=80.4m
 * load=1 verifies a stored code instead of searching; the verify step alone takes 22 cycles
 .param load=0
