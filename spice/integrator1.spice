@@ -11,13 +11,13 @@ XMb2 vbpc ibias avss avss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36
 * same density as the fixed fold sources
 XMb3 vbp vbp avdd avdd sg13_lv_pmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
 XMb5 vbnc vbp avdd avdd sg13_lv_pmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
-XMb7 vbn vbp avdd avdd sg13_lv_pmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+XMb7 vbn vbp avdd avdd sg13_lv_pmos w=54u l=2u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
 * dense diode, sets about 0.26 V across the fold sources
 XMb4 vbpc vbpc avdd avdd sg13_lv_pmos w=0.8u l=0.6u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 * dense diode, sets about 0.25 V across the fold sinks
 XMb6 vbnc vbnc avss avss sg13_lv_nmos w=0.5u l=0.9u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * same density as the fold sinks
-XMb8 vbn vbn avss avss sg13_lv_nmos w=18u l=6u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+XMb8 vbn vbn avss avss sg13_lv_nmos w=54u l=6u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
 
 * input pair and tail
 * 520 um2 each for 1 mV offset at 3 sigma and for flicker noise, gm/ID near 22
@@ -25,6 +25,8 @@ XM1 foldn inp tail avss sg13_lv_nmos w=400u l=1.3u ng=40 as=79p ad=76p ps=435.8u
 XM2 foldp inn tail avss sg13_lv_nmos w=400u l=1.3u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
 * fixed part of the tail, 70 uA, the common-mode loop adds about 140 uA through M0c
 XM0 tail ibias avss avss sg13_lv_nmos w=56u l=1u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u
+XMxn foldn vcm tail avss sg13_lv_nmos w=40u l=1.3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMxp foldp vcm tail avss sg13_lv_nmos w=40u l=1.3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * fold sources
 * The fixed sources carry less than the sinks, so with the input pair off the first stage pulls
@@ -101,7 +103,7 @@ XMs4 cmsref cmsref avdd avdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.
 * 2 pF to avss
 * Against the gate capacitance of M3s and M4s to avdd it holds cmslow near 0.6 avdd during the
 * supply ramp, close to where the loop settles, so the fold sources start on.
-XCslow cmslow avss cap_cmim w=36.5u l=36.5u
+XCslow cmslow avss cap_cmim w=51.6u l=51.6u
 * start-up clamps, off in operation (o1 sits within 30 mV of cmslow)
 * With the outputs at the upper rail o1 falls to avss, and they pull cmslow down until the fold
 * sources balance. They also remove the state in which the slow pair's tail rises with its input
