@@ -11,6 +11,9 @@ XMb2 vbpc ibias avss avss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36
 * same density as the fixed fold sources
 XMb3 vbp vbp avdd avdd sg13_lv_pmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
 XMb5 vbnc vbp avdd avdd sg13_lv_pmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+* 30 uA, so that vbn reaches its value within the supply ramp
+* vbn drives about 8 pF of fold sink gates. At 10 uA it settled 300 ns after the ramp, and the
+* fold sinks growing under both loops threw the outputs to the upper rail.
 XMb7 vbn vbp avdd avdd sg13_lv_pmos w=54u l=2u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
 * dense diode, sets about 0.26 V across the fold sources
 XMb4 vbpc vbpc avdd avdd sg13_lv_pmos w=0.8u l=0.6u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -25,6 +28,11 @@ XM1 foldn inp tail avss sg13_lv_nmos w=400u l=1.3u ng=40 as=79p ad=76p ps=435.8u
 XM2 foldp inn tail avss sg13_lv_nmos w=400u l=1.3u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
 * fixed part of the tail, 70 uA, the common-mode loop adds about 140 uA through M0c
 XM0 tail ibias avss avss sg13_lv_nmos w=56u l=1u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u
+* tail bypass to the fold, a tenth of the pair's W/L
+* In reset the integrator is a follower, so a low output common mode also turns the input pair
+* off. The bypass then carries the tail into the fold, and the fast loop keeps acting on the
+* outputs instead of leaving them latched low. It sees no differential signal, and its mismatch
+* is small next to the pair's.
 XMxn foldn vcm tail avss sg13_lv_nmos w=40u l=1.3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMxp foldp vcm tail avss sg13_lv_nmos w=40u l=1.3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
@@ -100,9 +108,10 @@ XMs2 cmsref vcm cmstail avss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17
 * mirror load for gain
 XMs3 cmslow cmsref avdd avdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMs4 cmsref cmsref avdd avdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2 pF to avss
-* Against the gate capacitance of M3s and M4s to avdd it holds cmslow near 0.6 avdd during the
-* supply ramp, close to where the loop settles, so the fold sources start on.
+* 4 pF to avss
+* Against the gate capacitance of M3s and M4s to avdd it brings cmslow up the supply ramp to just
+* below its rest value, so the fold sources start on and the loop only has to trim it. With 2 pF
+* cmslow ended 75 mV high, and the slow loop overshot it from one rail to the other.
 XCslow cmslow avss cap_cmim w=51.6u l=51.6u
 * start-up clamps, off in operation (o1 sits within 30 mV of cmslow)
 * With the outputs at the upper rail o1 falls to avss, and they pull cmslow down until the fold
