@@ -64,6 +64,10 @@ fast_cold  192         257         80.1     59.4    53.4      46.5
 Gain and the margins are the extracted figures. The common-mode loop is measured on a schematic copy
 of OTA1 in both runs. ``signoff run signoff/integrator1.toml`` passes.
 
+With 20 mismatch samples at slow_cold on the schematic, the offset is 0.68 mV at 3 sigma (0.61 mV
+before the bypass), every sample starts up in 153 to 205 ns, and the common-mode margin stays between
+53.3 and 54.5 degrees.
+
 The common-mode margin is still below the 55 degrees seen with a 2.5 uA slow tail. A 5 uA slow tail
 with the same fix gives 48.9 to 57.3 degrees, but start-up grows to 188 to 284 ns. A 6 pF Cslow with
 7.5 uA gives 47.4 to 55.3 degrees, and start-up grows to 380 ns. We kept 7.5 uA because the top-level
