@@ -56,7 +56,7 @@ the comparator, which the threshold bench measures under mismatch.
 The reference amplifier's offset and the mirror from the Rref leg to ilad move every threshold by the
 same fraction. The amplifier's load is therefore degenerated rather than enlarged, and the vref family
 is 2 um long, with a resistor in series with Cc whose zero restores the phase margin (54.5 deg at
-fast_cold). The reference then starts in up to 432 ns, well inside the 1.7 us that the tester waits.
+fast_cold). The reference then starts in up to 432 ns, inside the 500 ns that the tester waits after the ramp.
 
 Trim
 ----

@@ -80,9 +80,9 @@ CPU a clock cycle. Runs outside CI (crossed corners, -3 dBFS headroom, trim cent
 After reset the code is 8 and both integrators are held in reset, with both DACs off, until a code is
 applied. The tester trims a part as follows.
 
-1. Power up, start the clock and wait at least 1.7 us after the supply ramp, so that the reference and
-   both common-mode loops have settled (the benches release `rst_n` 1.7 us after the ramp, because
-   OTA1's common mode takes up to about 1.5 us to settle in reset).
+1. Power up, start the clock and wait at least 500 ns after the end of the supply ramp, so that the
+   reference and both common-mode loops have settled (the benches release `rst_n` 600 ns after the
+   ramp starts; the reference takes up to 432 ns and OTA1's common mode up to about 260 ns).
 2. Drive 80.4 mV differential into `inp`/`inn` around `vcm`, set `trim` high (and `load` low), then
    release `rst_n`. The logic takes its mode at the first clock edge after the release, so `trim`, `load`
    and `code_in` must be stable before it.
