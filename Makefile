@@ -36,7 +36,7 @@ build/rtl/trim_search: rtl/trim_search.sv
 
 layout: build/gds/integrator1.gds
 
-build/gds/integrator1.gds: layout/integrator1.py
+build/gds/integrator1.gds: layout/integrator1.py spice/integrator1.spice
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/integrator1.py $@
 
