@@ -36,6 +36,7 @@ vcodein0 codein0 0 pwl(0 0 100n {dvdd*(code-2*floor(code/2))})
 .csparam tstop={tstop}
 .csparam vdd={vdd}
 .csparam code={code}
+.csparam settle={settle}
 .control
 set num_threads=1
 save v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(avdd_src) v(dvdd_src) v(clk_logic) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(lrst2) v(done)
@@ -47,5 +48,6 @@ set wr_vecnames
 wrdata conversion_waves.txt v(avdd) i(vavdd) i(vdvdd) v(avdd_src) v(dvdd_src) v(clk_logic) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(lrst2) v(done) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(lcode3) v(lcode2) v(lcode1) v(lcode0)
 echo vdd_v = $&vdd
 echo code = $&code
+echo settle_cycles = $&settle
 .endc
 .end

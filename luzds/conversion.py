@@ -9,7 +9,6 @@ from .waves import MeasurementError, read_wrdata, rising_edges
 
 SAMPLE_RATE = 64e6
 BAND = 1e6
-SETTLE = 128
 SHORTEST = 512
 
 
@@ -32,10 +31,11 @@ def average_power_mw(columns, start, stop):
 def measure(waves_path, log_path):
     columns = read_wrdata(waves_path, ["v(avdd)", "v(clk_logic)", "v(lrst2)", "i(vavdd)", "i(vdvdd)",
                                        "v(avdd_src)", "v(dvdd_src)"] + bench.OUTPUTS + bench.DOUT)
+    settle = int(bench.printed_settings(log_path, ["settle_cycles"])["settle_cycles"])
     threshold = columns["v(avdd)"].max() / 2
-    released = bench.conversion_edges(columns, SETTLE + SHORTEST, threshold)
+    released = bench.conversion_edges(columns, settle + SHORTEST, threshold)
     edges = rising_edges(columns["time"], columns["v(clk_logic)"], threshold)
-    edges = edges[edges >= released[SETTLE]]
+    edges = edges[edges >= released[settle]]
     count = record_length(len(edges))
     edges = edges[:count]
     codes = bench.codes_at(columns, edges, threshold)

@@ -5,6 +5,12 @@ from luzds import conversion
 from luzds.waves import MeasurementError
 from synthetic import bench_waves, write_log, write_waves
 
+SETTLE = 128
+
+
+def write_conversion_log(path, cpu_seconds=100.0):
+    write_log(path, cpu_seconds, {"settle_cycles": SETTLE})
+
 
 def modulator_codes(count, amplitude, periods):
     """Ideal second-order loop with a 3-bit quantizer, as a source of realistic codes."""
@@ -21,9 +27,9 @@ def modulator_codes(count, amplitude, periods):
 
 
 def test_ideal_modulator_record(tmp_path):
-    codes = modulator_codes(conversion.SETTLE + 1024, 0.7071 * 3.5, 5)
+    codes = modulator_codes(SETTLE + 1024, 0.7071 * 3.5, 5)
     write_waves(tmp_path / "conversion_waves.txt", bench_waves(codes))
-    write_log(tmp_path / "run.log", 2100.0)
+    write_conversion_log(tmp_path / "run.log", 2100.0)
     figures = conversion.measure(tmp_path / "conversion_waves.txt", tmp_path / "run.log")
     assert figures["record_cycles"] == 1024
     # a second-order 3-bit loop at OSR 32 gives about 70 dB here
@@ -50,28 +56,35 @@ def test_short_record_fails():
 
 def test_garbled_file_fails(tmp_path):
     (tmp_path / "conversion_waves.txt").write_text("time v(avdd)\n0 1\nnan-ish garbage\n")
-    write_log(tmp_path / "run.log")
+    write_conversion_log(tmp_path / "run.log")
     with pytest.raises(MeasurementError):
         conversion.measure(tmp_path / "conversion_waves.txt", tmp_path / "run.log")
 
 
 def test_settling_cycles_stay_out_of_the_record(tmp_path):
     # the loop starts overloaded at code 7; counted, those cycles would ruin the spectrum
-    codes = np.concatenate([np.full(conversion.SETTLE, 7), modulator_codes(1024, 0.7071 * 3.5, 5)])
+    codes = np.concatenate([np.full(SETTLE, 7), modulator_codes(1024, 0.7071 * 3.5, 5)])
     write_waves(tmp_path / "conversion_waves.txt", bench_waves(codes))
-    write_log(tmp_path / "run.log")
+    write_conversion_log(tmp_path / "run.log")
     figures = conversion.measure(tmp_path / "conversion_waves.txt", tmp_path / "run.log")
     assert figures["record_cycles"] == 1024
     assert 60 < figures["sndr_db"] < 85
 
 
 def test_missing_file_fails(tmp_path):
-    write_log(tmp_path / "run.log")
+    write_conversion_log(tmp_path / "run.log")
     with pytest.raises(MeasurementError, match="missing"):
         conversion.measure(tmp_path / "conversion_waves.txt", tmp_path / "run.log")
 
 
 def test_missing_log_fails(tmp_path):
-    write_waves(tmp_path / "conversion_waves.txt", bench_waves(modulator_codes(conversion.SETTLE + 512, 2.0, 5)))
+    write_waves(tmp_path / "conversion_waves.txt", bench_waves(modulator_codes(SETTLE + 512, 2.0, 5)))
     with pytest.raises(MeasurementError, match="log is missing"):
+        conversion.measure(tmp_path / "conversion_waves.txt", tmp_path / "run.log")
+
+
+def test_settle_count_missing_from_log_fails(tmp_path):
+    write_waves(tmp_path / "conversion_waves.txt", bench_waves(modulator_codes(SETTLE + 512, 2.0, 5)))
+    write_log(tmp_path / "run.log", settings={})
+    with pytest.raises(MeasurementError, match="settle_cycles"):
         conversion.measure(tmp_path / "conversion_waves.txt", tmp_path / "run.log")
