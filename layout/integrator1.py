@@ -1,9 +1,8 @@
 """Layout of integrator1 from its schematic, drawn with the kit's PCells.
 
-Every device of spice/integrator1.spice is placed in one row above a routing channel, in which each
-net has its own Metal3 track. Each source, drain, gate and resistor end drops to its track on Metal2.
-The input pair is split ABBA between dummies, R1 is interleaved segment by segment, and C1 is drawn
-unit by unit in two arrays (one per side) whose rows are shared out symmetrically about the centre.
+The block is a stack of stripes, each a row of devices above its own routing channel. C1 and its
+switches form the top stripe, OTA1 and R1 the ones below. A net that several channels carry is
+joined by a Metal4 spine in a column on the left.
 """
 
 import os
@@ -27,9 +26,11 @@ METAL3_TEXT = (30, 25)
 
 TRACK_PITCH = 1.6
 TRACK_WIDTH = 0.4
+SPINE_PITCH = 1.2
 WIRE = 0.26
 UNIT_PITCH = 5.5
-ROW_UNITS = 12
+BUS_PITCH = 1.8
+STRIPE_GAP = 3.0
 
 
 # schematic
@@ -89,21 +90,22 @@ class Drawing:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("integrator1")
+        self.cell = self.top
         self.pcells = {}
-        self.tracks = {}
         self.drops = []
+        self.stripes = []
 
-    def box(self, layer, x1, y1, x2, y2):
+    def box(self, layer, x1, y1, x2, y2, cell=None):
         index = self.layout.layer(*layer)
         x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
-        self.top.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        (cell or self.cell).shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def pcell(self, name, params, x, y):
         key = (name, tuple(sorted(params.items())))
         if key not in self.pcells:
             self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
         cell = self.pcells[key]
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
         return cell
 
     def via1_pad(self, x, y):
@@ -112,14 +114,52 @@ class Drawing:
         self.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         self.box(METAL2, x - WIRE / 2, y - 0.145, x + WIRE / 2, y + 0.145)
 
-    def drop(self, net, x, y):
-        # Metal2 from (x, y) down to the net's track, joined later once the channel is sized
-        self.drops.append((net, snap(x), snap(y)))
+    def drop(self, net, x, y, layer=METAL2):
+        # a wire from (x, y) down to the net's track, joined once the channel is sized
+        self.drops.append((net, snap(x), snap(y), layer))
 
     def stack(self, bottom, top, x, y, columns=1, rows=1):
         params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
                   "vt1_columns": max(1, columns // 2), "vt1_rows": max(1, rows // 2)}
         self.pcell("via_stack", params, x, y)
+
+    def begin_stripe(self):
+        self.cell = self.layout.create_cell("stripe%d" % len(self.stripes))
+        self.drops = []
+
+    def end_stripe(self, x, y_top):
+        """Lays the stripe's channel and places the stripe with its top at y_top."""
+        nets = sorted({drop[0] for drop in self.drops}, key=lambda n: (side(n), n))
+        track_y = {net: -2.0 - k * TRACK_PITCH for k, net in enumerate(nets)}
+        left = {}
+        for net in nets:
+            xs = [drop[1] for drop in self.drops if drop[0] == net]
+            y = track_y[net]
+            left[net] = min(xs) - 0.3
+            self.box(METAL3, min(xs) - 0.3, y - TRACK_WIDTH / 2, max(xs) + 0.3, y + TRACK_WIDTH / 2)
+        for net, dx, dy, layer in self.drops:
+            y = track_y[net]
+            if layer == METAL2:
+                self.box(METAL2, dx - WIRE / 2, y - 0.15, dx + WIRE / 2, dy + 0.1)
+                self.box(VIA2, dx - 0.095, y - 0.095, dx + 0.095, y + 0.095)
+            else:
+                self.box(METAL4, dx - 0.2, y - 0.2, dx + 0.2, dy)
+                self.box(VIA3, dx - 0.095, y - 0.095, dx + 0.095, y + 0.095)
+        bbox = self.cell.dbbox()
+        dy = snap(y_top - bbox.top)
+        dx = snap(x)
+        self.top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(dx, dy)))
+        self.stripes.append({net: (left[net] + dx, track_y[net] + dy) for net in nets})
+        self.cell = self.top
+        return bbox.bottom + dy
+
+
+def side(net):
+    """0 for the positive half of a differential net, 1 for the negative, 2 for the rest."""
+    for end, rank in (("p", 0), ("n", 1)):
+        if re.search(end + r"\d?$", net) or re.search(r"(rin|sw)" + end, net):
+            return rank
+    return 2
 
 
 # devices
@@ -170,21 +210,104 @@ def draw_tap(drawing, kind, x, y_base):
     return x + 1.3
 
 
-def draw_resistor(drawing, device, x, y_base):
+def draw_pmos_group(drawing, devices, x, y_base):
+    start = x
+    for device in devices:
+        x = draw_mos(drawing, device, x, y_base)
+    top = max(value(d["params"]["w"]) * 1e6 / int(d["params"].get("ng", 1)) for d in devices) + 1.2
+    drawing.box(NWELL, start - 0.6, y_base - 0.6, x + 0.1, y_base + top)
+    return x + 2.5
+
+
+def draw_pair(drawing, first, second, x, y_base):
+    """The input pair as one diffusion: two-finger units in ABBA order between two dummy fingers.
+
+    Every odd strip is the tail. The dummies' gates and outer strips are on the tail as well, so
+    that they are off and drop out of LVS as shorted devices.
+    """
+    units = int(first["params"]["ng"]) // 2 + int(second["params"]["ng"]) // 2
+    finger = value(first["params"]["w"]) * 1e6 / int(first["params"]["ng"])
+    length = value(first["params"]["l"]) * 1e6
+    fingers = 2 * units + 2
+    drain_a, gate_a, tail, _ = first["nets"]
+    drain_b, gate_b, _, _ = second["nets"]
+    order = [first if u % 4 in (0, 3) else second for u in range(units)]
+
+    x = draw_tap(drawing, "nmos", x, y_base) + 0.6
+    cell = drawing.pcell("nmos", {"w": "%gu" % (finger * fingers), "l": "%gu" % length, "ng": fingers}, x, y_base)
+    dbu = drawing.layout.dbu
+    strips = db.Region(cell.begin_shapes_rec(drawing.layout.layer(*METAL1))).merged()
+    centres = sorted((b.bbox().left + b.bbox().right) / 2 * dbu for b in strips.each())
+    poly = db.Region(cell.begin_shapes_rec(drawing.layout.layer(*GATPOLY))).merged()
+    gates = sorted((p.bbox().left * dbu, p.bbox().right * dbu) for p in poly.each())
+    top = max(p.bbox().top for p in poly.each()) * dbu
+    bottom = min(p.bbox().bottom for p in poly.each()) * dbu
+
+    for k, centre in enumerate(centres):
+        if k % 2 == 1 or k in (0, len(centres) - 1):
+            net = tail
+        else:
+            net = drain_a if order[k // 2 - 1] is first else drain_b
+        drawing.via1_pad(x + centre, y_base + 0.3)
+        drawing.drop(net, x + centre, y_base + 0.3)
+
+    # A gates contacted above the diffusion, B gates below, each on its own Metal1 bus
+    up = y_base + top + 0.32
+    down = y_base + bottom - 0.32
+    for k, (left, right) in enumerate(gates):
+        centre = x + (left + right) / 2
+        if k in (0, len(gates) - 1):
+            level = down
+            drawing.box(GATPOLY, x + left, level - 0.2, x + right, y_base + bottom + 0.05)
+            drawing.box(CONT, centre - 0.08, level - 0.08, centre + 0.08, level + 0.08)
+            drawing.via1_pad(centre, level)
+            drawing.drop(tail, centre, level)
+            continue
+        level = up if order[(k - 1) // 2] is first else down
+        if level == up:
+            drawing.box(GATPOLY, x + left, y_base + top - 0.05, x + right, level + 0.2)
+        else:
+            drawing.box(GATPOLY, x + left, level - 0.2, x + right, y_base + bottom + 0.05)
+        drawing.box(CONT, centre - 0.08, level - 0.08, centre + 0.08, level + 0.08)
+    span = (x + gates[1][0], x + gates[-2][1])
+    drawing.box(METAL1, span[0], up - 0.15, span[1], up + 0.15)
+    drawing.box(METAL1, span[0], down - 0.15, span[1], down + 0.15)
+
+    # four taps a bus, spread evenly and clear of the strips' drops
+    for k in (2, 2 * units // 3, 2 * units // 3 * 2, 2 * units - 1):
+        left, right = gates[k]
+        centre = x + (left + right) / 2
+        for level, net in ((up, gate_a), (down, gate_b)):
+            offset = 0.0 if net == gate_a else (gates[k + 1][0] - left)
+            drawing.via1_pad(centre + offset, level)
+            drawing.drop(net, centre + offset, level)
+    x = snap(x + cell.dbbox().right + 0.6)
+    return draw_tap(drawing, "nmos", x, y_base)
+
+
+def draw_resistor(drawing, device, x, y_base, segments=1):
+    """An rppd, drawn as a meander of equal segments in series where segments > 1."""
     width = snap(value(device["params"]["w"]) * 1e6)
-    length = snap(value(device["params"]["l"]) * 1e6)
+    length = snap(value(device["params"]["l"]) * 1e6 / segments)
     first, second, _ = device["nets"]
     x += 0.3
-    drawing.pcell("rppd", {"w": "%gu" % width, "l": "%gu" % length, "b": 0}, x, y_base + 0.8)
     low = y_base + 0.8 - 0.28
     high = y_base + 0.8 + length + 0.28
+    pitch = width + 1.2
+    for k in range(segments):
+        drawing.pcell("rppd", {"w": "%gu" % width, "l": "%gu" % length, "b": 0}, x + k * pitch, y_base + 0.8)
+        if k + 1 < segments:
+            level = high if k % 2 == 0 else low
+            drawing.box(METAL1, x + k * pitch + 0.02, level - 0.15, x + (k + 1) * pitch + width - 0.02, level + 0.15)
     drawing.via1_pad(x + width / 2, low)
     drawing.drop(first, x + width / 2, low)
-    side = x + width + 0.7
-    drawing.via1_pad(x + width / 2, high)
-    drawing.box(METAL2, x + width / 2, high - WIRE / 2, side + WIRE / 2, high + WIRE / 2)
-    drawing.drop(second, side, high)
-    return side + 0.9
+    end = x + (segments - 1) * pitch
+    outer = x + segments * pitch + 0.2
+    end_y = high if segments % 2 == 1 else low
+    drawing.via1_pad(end + width / 2, end_y)
+    drawing.box(METAL2, end + width / 2, end_y - WIRE / 2, outer + WIRE / 2, end_y + WIRE / 2)
+    drawing.drop(second, outer, end_y)
+    return outer + 0.9
 
 
 def draw_capacitor(drawing, device, x, y_base):
@@ -209,114 +332,176 @@ def draw_capacitor(drawing, device, x, y_base):
 
 # C1 arrays
 
-ROWS = {
-    "t3": [3, 8, 13, 18],
-    "t2": [5, 16],
-    "t1": [10],
-    "t0": [11],
-    "h": [12],
-    "fix": [0, 1, 2, 4, 6, 7, 9, 14, 15, 17, 19, 20, 21],
-}
-UNITS = {"t3": 48, "t2": 24, "t1": 12, "t0": 6, "h": 3, "fix": 152}
+COLUMNS = 25
+ROWS = 20
+
+# Each row holds a left and a right run of units, each wired to the buses on its own side, with
+# spare units (None) at the row ends. The rows of a pair are point images of each other, so every
+# group that fills whole runs shares the array's centre. The half step has three units, so one of
+# them sits alone.
+PAIRS = [
+    [("t0", 3), ("fix", 22)],
+    [("t2", 12), ("fix", 13)],
+    [("t3", 24), ("h", 1)],
+    [("t1", 6), ("fix", 19)],
+    [(None, 2), ("h", 1), ("fix", 22)],
+]
 
 
-def dummy_unit(drawing, unit, x, y):
-    # Metal only, no MIM: keeps the plates' surroundings without a device for LVS
-    drawing.box(METAL5, x - 0.6, y - 0.6, x + unit + 0.6, y + unit + 0.6)
-    drawing.box(TOPMETAL1, x + 0.045, y + 0.045, x + unit - 0.045, y + unit - 0.045)
+def array_rows():
+    """Group of every unit, row by row from the bottom, and each row's side."""
+    rows = [None] * ROWS
+    sides = []
+    for r in range(ROWS):
+        sides.append("p" if r % 4 in (0, 3) else "n")
+    for side_name in "pn":
+        mine = [r for r in range(ROWS) if sides[r] == side_name]
+        for k, runs in enumerate(PAIRS):
+            low, high = mine[k], mine[-1 - k]
+            row = [g for g, count in runs for _ in range(count)]
+            mirrored = row[::-1]
+            if runs[0][0] is None:
+                # the spare units stay at the row ends, so the lone half-step unit is left out here
+                mirrored = ["fix"] * 22 + [None] * 3
+            rows[low], rows[high] = row, mirrored
+    return rows, sides
 
 
-def draw_array(drawing, unit, nets, buses_left, x, y_base):
-    """One side of C1: rows of ROW_UNITS units, a dummy column away from the buses and a dummy row on top."""
-    count = sum(len(rows) for rows in ROWS.values())
-    group_of = {row: group for group, rows in ROWS.items() for row in rows}
-    names = ["fix", "h", "t0", "t1", "t2", "t3"]
-    bus_space = len(names) * 1.8 + 2.0
-    array_x = x + (bus_space if buses_left else 0.0)
-    columns = ROW_UNITS + 1
-    if buses_left:
-        bus_x = {name: x + 0.9 + k * 1.8 for k, name in enumerate(names)}
-        active_columns = range(0, columns - 1)
-    else:
-        bus_x = {name: array_x + columns * UNIT_PITCH + 1.1 + k * 1.8 for k, name in enumerate(names)}
-        active_columns = range(1, columns)
-    array_y = y_base + 10.0
-    remaining = dict(UNITS)
+def draw_array(drawing, unit, nets, x, y):
+    """Both sides of C1 in one array with a ring of dummy units; returns the array's span and the bus drops."""
+    rows, sides = array_rows()
+    pitch = UNIT_PITCH
+    inset = (pitch - unit) / 2
+    plate = 0.6
 
-    for row in range(count + 1):
-        cy = array_y + (row + 0.5) * UNIT_PITCH
-        group = group_of.get(row)
-        used = []
-        for column in (list(active_columns) if buses_left else list(active_columns)[::-1]):
-            if group is not None and remaining[group] > 0:
-                remaining[group] -= 1
-                used.append(column)
-        for column in range(columns):
-            ux = array_x + column * UNIT_PITCH + (UNIT_PITCH - unit) / 2
-            uy = array_y + row * UNIT_PITCH + (UNIT_PITCH - unit) / 2
-            if column in used:
-                drawing.pcell("cmim", {"w": "%gu" % unit, "l": "%gu" % unit}, ux, uy)
-                drawing.box(METAL5, array_x + column * UNIT_PITCH, array_y + row * UNIT_PITCH,
-                            array_x + (column + 1) * UNIT_PITCH, array_y + (row + 1) * UNIT_PITCH)
+    left_nets, right_nets = set(), set()
+    bars = []
+    for r, row in enumerate(rows):
+        groups = [g for g in row if g is not None]
+        first, last = groups[0], groups[-1]
+        if first == last:
+            bars.append([(first, 0, COLUMNS + 1, "left")])
+            left_nets.add(nets[sides[r]][first])
+            continue
+        boundary = next(c for c, g in enumerate(row) if g == last) + 1
+        bars.append([(first, 0, boundary - 1, "left"), (last, boundary, COLUMNS + 1, "right")])
+        left_nets.add(nets[sides[r]][first])
+        right_nets.add(nets[sides[r]][last])
+    left_nets = sorted(left_nets, key=lambda n: (side(n), n))
+    right_nets = sorted(right_nets, key=lambda n: (side(n), n))
+
+    avss_x = x + 0.5
+    left_bus = {net: x + 2.0 + k * BUS_PITCH for k, net in enumerate(left_nets)}
+    array_x = x + 2.0 + len(left_nets) * BUS_PITCH + 2.6
+    array_right = array_x + (COLUMNS + 2) * pitch
+    right_bus = {net: array_right + 3.2 + k * BUS_PITCH for k, net in enumerate(right_nets)}
+    array_y = y
+    total_rows = ROWS + 2
+
+    def cell_x(column):
+        return array_x + column * pitch
+
+    def cell_y(row):
+        return array_y + row * pitch
+
+    for row in range(total_rows):
+        for column in range(COLUMNS + 2):
+            drawing.pcell("cmim", {"w": "%gu" % unit, "l": "%gu" % unit}, cell_x(column) + inset, cell_y(row) + inset)
+
+    # dummy rows at the top and bottom, both plates on avss
+    for row in (0, total_rows - 1):
+        cy = cell_y(row) + pitch / 2
+        drawing.box(METAL5, cell_x(0) + inset - plate - 2.4, cy - unit / 2 - plate,
+                    cell_x(COLUMNS + 2) - inset + plate, cy + unit / 2 + plate)
+        drawing.box(TOPMETAL1, avss_x - 0.9, cy - 0.9, cell_x(COLUMNS + 2) - pitch / 2, cy + 0.9)
+        drawing.stack("Metal5", "TopMetal1", cell_x(0) + inset - plate - 1.2, cy, 2, 2)
+        drawing.stack("Metal3", "TopMetal1", avss_x, cy, 2, 2)
+    drawing.box(METAL3, avss_x - 0.3, y - 3.0, avss_x + 0.3, cell_y(total_rows - 1) + pitch / 2)
+    drawing.box(VIA3, avss_x - 0.095, y - 2.7, avss_x + 0.095, y - 2.51)
+    drawing.drop("avss", avss_x, y - 2.4, METAL4)
+
+    # active rows
+    spines = {"p": cell_x(12), "n": cell_x(14)}
+    for r, row in enumerate(rows):
+        grid_row = r + 1
+        cy = cell_y(grid_row) + pitch / 2
+        groups = [None] + row + [None]
+        active = [c for c, g in enumerate(groups) if g is not None]
+        low_plate = cy - unit / 2 - plate
+        high_plate = cy + unit / 2 + plate
+        drawing.box(METAL5, cell_x(active[0]) + inset - plate, low_plate, cell_x(active[-1]) + pitch - inset + plate,
+                    high_plate)
+        drawing.box(VIA4, spines[sides[r]] - 0.095, cy - 0.095, spines[sides[r]] + 0.095, cy + 0.095)
+
+        # spare units at both ends, their plates shorted through the bar above them
+        left_spare = active[0]
+        right_spare = COLUMNS + 2 - active[-1] - 1
+        drawing.box(METAL5, cell_x(0) + inset - plate - 2.4, low_plate, cell_x(left_spare) - inset + plate, high_plate)
+        drawing.stack("Metal5", "TopMetal1", cell_x(0) + inset - plate - 1.2, cy, 2, 2)
+        drawing.box(METAL5, cell_x(COLUMNS + 2 - right_spare) + inset - plate, low_plate,
+                    cell_x(COLUMNS + 2) - inset + plate + 2.4, high_plate)
+        drawing.stack("Metal5", "TopMetal1", cell_x(COLUMNS + 2) - inset + plate + 1.2, cy, 2, 2)
+
+        for group, start, end, where in bars[r]:
+            net = nets[sides[r]][group]
+            if where == "left":
+                bus = left_bus[net]
+                far = cell_x(COLUMNS + 2) + 2.2 if end == COLUMNS + 1 else cell_x(end) + pitch / 2 + 0.9
+                drawing.box(TOPMETAL1, bus - 0.9, cy - 0.9, far, cy + 0.9)
+                drawing.stack("Metal3", "TopMetal1", bus, cy, 2, 2)
             else:
-                dummy_unit(drawing, unit, ux, uy)
-        if used:
-            # row bar on TopMetal1 out to the group's bus
-            far = max(used) if buses_left else min(used)
-            near_edge = array_x + (min(used) if buses_left else max(used) + 1) * UNIT_PITCH
-            far_centre = array_x + (far + 0.5) * UNIT_PITCH
-            bus = bus_x[group]
-            drawing.box(TOPMETAL1, min(far_centre, bus - 0.9), cy - 0.9, max(far_centre, bus + 0.9), cy + 0.9)
-            drawing.stack("Metal3", "TopMetal1", bus, cy, 2, 2)
+                bus = right_bus[net]
+                drawing.box(TOPMETAL1, cell_x(start) + pitch / 2 - 0.9, cy - 0.9, bus + 0.9, cy + 0.9)
+                drawing.stack("Metal3", "TopMetal1", bus, cy, 2, 2)
 
-    # buses down to the channel
-    for name in names:
-        drawing.box(METAL3, bus_x[name] - 0.3, y_base + 1.0, bus_x[name] + 0.3, array_y + count * UNIT_PITCH)
-        drawing.stack("Metal2", "Metal3", bus_x[name], y_base + 1.0)
-        drawing.drop(nets[name], bus_x[name], y_base + 1.0)
+    # buses down over the switch row on Metal4
+    top_bus = cell_y(total_rows - 1)
+    for buses in (left_bus, right_bus):
+        for net, bx in buses.items():
+            drawing.box(METAL3, bx - 0.3, y - 3.0, bx + 0.3, top_bus)
+            drawing.box(VIA3, bx - 0.095, y - 2.7, bx + 0.095, y - 2.51)
+            drawing.drop(net, bx, y - 2.4, METAL4)
 
-    # bottom plates of the side joined below the first row
-    sheet_x = array_x + (ROW_UNITS / 2 + (0.5 if buses_left else -0.5)) * UNIT_PITCH
-    drawing.box(METAL5, sheet_x - 1.5, array_y - 4.0, sheet_x + 1.5, array_y + 0.5)
-    drawing.stack("Metal2", "Metal5", sheet_x, array_y - 3.0, 2, 2)
-    drawing.drop(nets["bottom"], sheet_x, array_y - 3.0)
-    right = max(bus_x.values()) + 1.5 if not buses_left else array_x + columns * UNIT_PITCH + 1.0
-    return right
+    # bottom plates, one Metal4 spine a side under the array
+    for side_name, sx in spines.items():
+        drawing.box(METAL4, sx - 0.3, y - 3.0, sx + 0.3, cell_y(total_rows - 1))
+        drawing.drop(nets[side_name]["bottom"], sx, y - 2.9, METAL4)
+    return max(right_bus.values())
+
+
+def draw_switches(drawing, devices, x, y_base):
+    """Trim, half-step and reset switches under the array, the positive side's on the left."""
+    by_name = {d["name"]: d for d in devices}
+
+    def group(names):
+        return [by_name[n] for n in names]
+
+    left_nmos = group(["XMt3pn", "XMt2pn", "XMt1pn", "XMt0pn", "XMhpn", "XMrpn"])
+    left_pmos = group(["XMt3pp", "XMt2pp", "XMt1pp", "XMt0pp", "XMhpp", "XMrpp"])
+    right_nmos = group(["XMt3nn", "XMt2nn", "XMt1nn", "XMt0nn", "XMhnn", "XMrnn"])
+    right_pmos = group(["XMt3np", "XMt2np", "XMt1np", "XMt0np", "XMhnp", "XMrnp"])
+    inverters = [d for d in devices if d["name"].startswith("XMi")]
+    inverter_nmos = [d for d in inverters if d["model"] == "sg13_lv_nmos"]
+    inverter_pmos = [d for d in inverters if d["model"] == "sg13_lv_pmos"]
+
+    for device in left_nmos:
+        x = draw_mos(drawing, device, x, y_base)
+    x = draw_pmos_group(drawing, left_pmos, x + 1.5, y_base)
+    x = draw_resistor(drawing, by_name["XRrp"], x, y_base)
+    for device in inverter_nmos:
+        x = draw_mos(drawing, device, x, y_base)
+    x = draw_pmos_group(drawing, inverter_pmos + right_pmos, x + 2.0, y_base)
+    x = draw_resistor(drawing, by_name["XRrn"], x, y_base)
+    for device in right_nmos:
+        x = draw_mos(drawing, device, x, y_base)
+    return x
 
 
 # placement
 
-def ordered(devices):
-    by_name = {d["name"]: d for d in devices}
-    rows = []
-
-    # input pair ABBA between dummies
-    pair = [by_name.pop("XM1"), by_name.pop("XM2")]
-    halves = []
-    for device in pair:
-        half = dict(device, params=dict(device["params"]))
-        half["params"]["w"] = "%gu" % (value(device["params"]["w"]) * 1e6 / 2)
-        half["params"]["ng"] = str(int(device["params"]["ng"]) // 2)
-        halves.append(half)
-    dummy = dict(pair[0], name="dummy", nets=["avss"] * 4,
-                 params={"w": "%gu" % (value(pair[0]["params"]["w"]) * 1e6 / int(pair[0]["params"]["ng"])),
-                         "l": pair[0]["params"]["l"], "ng": "1"})
-    pair_row = [dummy, halves[0], halves[1], halves[1], halves[0], dummy]
-
-    # R1 segments interleaved between dummy segments
-    r1 = []
-    for k in range(1, 5):
-        r1 += [by_name.pop("XRinp%d" % k), by_name.pop("XRinn%d" % k)]
-    r_dummy = dict(r1[0], name="dummy", nets=["avss", "avss", "avss"])
-    r1_row = [r_dummy] + r1 + [r_dummy]
-
-    arrays = [d for d in list(by_name.values()) if d["model"] == "cap_cmim" and "m" in d["params"]]
-    for d in arrays:
-        by_name.pop(d["name"])
+def split_pmos(devices):
     pmos = []
-    for device in by_name.values():
-        if device["model"] != "sg13_lv_pmos":
-            continue
+    for device in devices:
         fingers = int(device["params"]["ng"])
         length = value(device["params"]["l"]) * 1e6
         if fingers % 2 == 0 and fingers * (length + 0.38) > 36:
@@ -326,65 +511,99 @@ def ordered(devices):
             pmos += [half, half]
         else:
             pmos.append(device)
-    nmos = [d for d in by_name.values() if d["model"] == "sg13_lv_nmos"]
-    resistors = [d for d in by_name.values() if d["model"] == "rppd"]
-    capacitors = [d for d in by_name.values() if d["model"] == "cap_cmim"]
-    return pmos, pair_row + nmos, r1_row + resistors, capacitors, arrays
+    return pmos
 
 
 def main(path):
     drawing = Drawing()
     devices = flatten(read_schematic())
-    pmos, nmos, resistors, capacitors, arrays = ordered(devices)
+    by_name = {d["name"]: d for d in devices}
+    arrays = [d for d in devices if d["model"] == "cap_cmim" and "m" in d["params"]]
+    switch_names = {d["name"] for d in devices if re.match(r"XM(t|h|r|i)", d["name"])} | {"XRrp", "XRrn"}
+    r1_names = ["XRinp1", "XRinn1", "XRinn2", "XRinp2", "XRinp3", "XRinn3", "XRinn4", "XRinp4"]
+    ota = [d for d in devices if d["name"] not in switch_names | set(r1_names) and d not in arrays]
+    left = 2.0 + 60 * SPINE_PITCH
 
-    x = 0.0
-    well_start = x
-    for device in pmos:
-        x = draw_mos(drawing, device, x, 0.0)
-    well_top = max(value(d["params"]["w"]) * 1e6 / int(d["params"].get("ng", 1)) for d in pmos) + 1.2
-    drawing.box(NWELL, well_start - 0.6, -0.6, x + 0.1, well_top)
-    x += 1.0
-    for device in capacitors:
-        x = draw_capacitor(drawing, device, x, 0.0)
-    x += 2.5
-    for device in nmos:
-        x = draw_mos(drawing, device, x, 0.0)
-    x += 1.0
-    for device in resistors:
-        x = draw_resistor(drawing, device, x, 0.0)
-
+    # C1 with its switches
+    drawing.begin_stripe()
     unit = value(arrays[0]["params"]["w"]) * 1e6
-    x += 2.0
-    x = draw_array(drawing, unit, {"fix": "vgp", "h": "swhp", "t0": "swp0", "t1": "swp1", "t2": "swp2",
-                                   "t3": "swp3", "bottom": "fbn"}, True, x, 0.0)
-    x += 3.0
-    x = draw_array(drawing, unit, {"fix": "vgn", "h": "swhn", "t0": "swn0", "t1": "swn1", "t2": "swn2",
-                                   "t3": "swn3", "bottom": "fbp"}, False, x, 0.0)
+    nets = {"p": {"fix": "vgp", "h": "swhp", "t0": "swp0", "t1": "swp1", "t2": "swp2", "t3": "swp3", "bottom": "fbn"},
+            "n": {"fix": "vgn", "h": "swhn", "t0": "swn0", "t1": "swn1", "t2": "swn2", "t3": "swn3", "bottom": "fbp"}}
+    right = draw_array(drawing, unit, nets, 0.0, 17.0)
+    end = draw_switches(drawing, devices, 0.0, 0.0)
+    print("array to %.1f, switches to %.1f" % (right, end), file=sys.stderr)
+    y = drawing.end_stripe(left, 0.0) - STRIPE_GAP
 
-    # routing channel, one Metal3 track a net
-    nets = sorted({net for net, _, _ in drawing.drops})
-    ports = read_schematic()["integrator1"]["ports"]
-    # the two halves of each differential net sit far apart, so that they barely couple
-    def half(net):
-        for end, rank in (("p", 0), ("n", 1)):
-            if re.search(end + r"\d?$", net) or re.search(r"(rin|sw|sw)" + end, net):
-                return rank
-        return 2
-    nets = sorted(nets, key=lambda n: (half(n), n not in ports, n))
-    track_y = {net: -2.0 - k * TRACK_PITCH for k, net in enumerate(nets)}
-    for net in nets:
-        xs = [dx for n, dx, _ in drawing.drops if n == net]
-        y = track_y[net]
-        drawing.box(METAL3, min(xs) - 0.3, y - TRACK_WIDTH / 2, max(xs) + 0.3, y + TRACK_WIDTH / 2)
-        if net in ports:
-            drawing.top.shapes(drawing.layout.layer(*METAL3_TEXT)).insert(
-                db.DText(net, db.DTrans(min(xs) - 0.1, y)))
-    for net, dx, dy in drawing.drops:
-        y = track_y[net]
-        drawing.box(METAL2, dx - WIRE / 2, y - 0.15, dx + WIRE / 2, dy + 0.1)
-        drawing.box(VIA2, dx - 0.095, y - 0.095, dx + 0.095, y + 0.095)
+    # OTA1 PMOS
+    pmos = split_pmos([d for d in ota if d["model"] == "sg13_lv_pmos"])
+    for row in fill_rows(pmos, lambda d: int(d["params"]["ng"]) * (value(d["params"]["l"]) * 1e6 + 0.7) + 4.0):
+        drawing.begin_stripe()
+        draw_pmos_group(drawing, row, 0.0, 0.0)
+        y = drawing.end_stripe(left, y) - STRIPE_GAP
 
+    # input pair and the other NMOS
+    drawing.begin_stripe()
+    draw_pair(drawing, by_name["XM1"], by_name["XM2"], 0.0, 0.0)
+    y = drawing.end_stripe(left, y) - STRIPE_GAP
+    nmos = [d for d in ota if d["model"] == "sg13_lv_nmos" and d["name"] not in ("XM1", "XM2")]
+    for row in fill_rows(nmos, lambda d: int(d["params"]["ng"]) * (value(d["params"]["l"]) * 1e6 + 0.7) + 2.5):
+        drawing.begin_stripe()
+        x = 0.0
+        for device in row:
+            x = draw_mos(drawing, device, x, 0.0)
+        y = drawing.end_stripe(left, y) - STRIPE_GAP
+
+    # R1 between dummy segments, then OTA1's own passives
+    drawing.begin_stripe()
+    r1 = [by_name[n] for n in r1_names]
+    dummy = dict(r1[0], name="dummy", nets=["avss", "avss", "avss"])
+    x = 0.0
+    for device in [dummy] + r1 + [dummy]:
+        x = draw_resistor(drawing, device, x, 0.0)
+    for device in ota:
+        if device["model"] == "rppd":
+            # the sense resistors are long, so they are folded into six segments
+            x = draw_resistor(drawing, device, x, 0.0, 6 if value(device["params"]["l"]) > 100e-6 else 1)
+    for device in ota:
+        if device["model"] == "cap_cmim":
+            x = draw_capacitor(drawing, device, x, 0.0)
+    y = drawing.end_stripe(left, y)
+
+    join_stripes(drawing, read_schematic()["integrator1"]["ports"])
+    drawing.top.flatten(1, True)
     drawing.layout.write(path)
+
+
+def fill_rows(devices, width_of, limit=230.0):
+    rows, row, width = [], [], 0.0
+    for device in devices:
+        row.append(device)
+        width += width_of(device)
+        if width > limit:
+            rows.append(row)
+            row, width = [], 0.0
+    if row:
+        rows.append(row)
+    return rows
+
+
+def join_stripes(drawing, ports):
+    """Metal4 spines for the nets that several channels carry, and the port labels."""
+    tracks = {}
+    for stripe in drawing.stripes:
+        for net, place in stripe.items():
+            tracks.setdefault(net, []).append(place)
+    shared = sorted((net for net, places in tracks.items() if len(places) > 1), key=lambda n: (side(n), n))
+    for k, net in enumerate(shared):
+        sx = 1.0 + k * SPINE_PITCH
+        ys = [ty for _, ty in tracks[net]]
+        drawing.box(METAL4, sx - 0.2, min(ys) - 0.2, sx + 0.2, max(ys) + 0.2)
+        for tx, ty in tracks[net]:
+            drawing.box(METAL3, sx - 0.2, ty - TRACK_WIDTH / 2, tx + 0.5, ty + TRACK_WIDTH / 2)
+            drawing.box(VIA3, sx - 0.095, ty - 0.095, sx + 0.095, ty + 0.095)
+    for net in ports:
+        tx, ty = tracks[net][0]
+        drawing.top.shapes(drawing.layout.layer(*METAL3_TEXT)).insert(db.DText(net, db.DTrans(tx + 0.3, ty)))
 
 
 if __name__ == "__main__":
