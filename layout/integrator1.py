@@ -150,6 +150,7 @@ class Drawing:
         dx = snap(x)
         self.top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(dx, dy)))
         self.stripes.append({net: (left[net] + dx, track_y[net] + dy) for net in nets})
+        self.stripe_width = bbox.width()
         self.cell = self.top
         return bbox.bottom + dy
 
@@ -282,7 +283,7 @@ def draw_pair(drawing, first, second, x, y_base):
             drawing.via1_pad(centre + offset, level)
             drawing.drop(net, centre + offset, level)
     x = snap(x + cell.dbbox().right + 0.6)
-    return draw_tap(drawing, "nmos", x, y_base)
+    return draw_tap(drawing, "nmos", x, y_base) + 0.5
 
 
 def draw_resistor(drawing, device, x, y_base, segments=1):
@@ -466,7 +467,7 @@ def draw_array(drawing, unit, nets, x, y):
     for side_name, sx in spines.items():
         drawing.box(METAL4, sx - 0.3, y - 3.0, sx + 0.3, cell_y(total_rows - 1))
         drawing.drop(nets[side_name]["bottom"], sx, y - 2.9, METAL4)
-    return max(right_bus.values())
+    return max(right_bus.values()) + 1.0
 
 
 def draw_switches(drawing, devices, x, y_base):
@@ -514,7 +515,7 @@ def split_pmos(devices):
     return pmos
 
 
-def main(path):
+def main(path, width=None):
     drawing = Drawing()
     devices = flatten(read_schematic())
     by_name = {d["name"]: d for d in devices}
@@ -522,69 +523,74 @@ def main(path):
     switch_names = {d["name"] for d in devices if re.match(r"XM(t|h|r|i)", d["name"])} | {"XRrp", "XRrn"}
     r1_names = ["XRinp1", "XRinn1", "XRinn2", "XRinp2", "XRinp3", "XRinn3", "XRinn4", "XRinp4"]
     ota = [d for d in devices if d["name"] not in switch_names | set(r1_names) and d not in arrays]
-    left = 2.0 + 60 * SPINE_PITCH
 
     # C1 with its switches
     drawing.begin_stripe()
     unit = value(arrays[0]["params"]["w"]) * 1e6
     nets = {"p": {"fix": "vgp", "h": "swhp", "t0": "swp0", "t1": "swp1", "t2": "swp2", "t3": "swp3", "bottom": "fbn"},
             "n": {"fix": "vgn", "h": "swhn", "t0": "swn0", "t1": "swn1", "t2": "swn2", "t3": "swn3", "bottom": "fbp"}}
-    right = draw_array(drawing, unit, nets, 0.0, 17.0)
-    end = draw_switches(drawing, devices, 0.0, 0.0)
-    print("array to %.1f, switches to %.1f" % (right, end), file=sys.stderr)
-    y = drawing.end_stripe(left, 0.0) - STRIPE_GAP
+    x = max(draw_array(drawing, unit, nets, 0.0, 17.0), draw_switches(drawing, devices, 0.0, 0.0)) + 2.0
 
-    # OTA1 PMOS
-    pmos = split_pmos([d for d in ota if d["model"] == "sg13_lv_pmos"])
-    for row in fill_rows(pmos, lambda d: int(d["params"]["ng"]) * (value(d["params"]["l"]) * 1e6 + 0.7) + 4.0):
-        drawing.begin_stripe()
-        draw_pmos_group(drawing, row, 0.0, 0.0)
-        y = drawing.end_stripe(left, y) - STRIPE_GAP
+    # Miller capacitors beside the array, where the stripe has room
+    for name in ("XCc1", "XCc2"):
+        x = draw_capacitor(drawing, by_name[name], x, 0.0)
+    y = drawing.end_stripe(0.0, 0.0) - STRIPE_GAP
+    width = width or drawing.stripe_width
 
-    # input pair and the other NMOS
-    drawing.begin_stripe()
-    draw_pair(drawing, by_name["XM1"], by_name["XM2"], 0.0, 0.0)
-    y = drawing.end_stripe(left, y) - STRIPE_GAP
-    nmos = [d for d in ota if d["model"] == "sg13_lv_nmos" and d["name"] not in ("XM1", "XM2")]
-    for row in fill_rows(nmos, lambda d: int(d["params"]["ng"]) * (value(d["params"]["l"]) * 1e6 + 0.7) + 2.5):
+    # OTA1 and R1, in stripes as wide as the first
+    items = [("pmos", device, draw_mos) for device in split_pmos([d for d in ota if d["model"] == "sg13_lv_pmos"])]
+    items.append(("nmos", (by_name["XM1"], by_name["XM2"]), lambda dr, pair, x, y: draw_pair(dr, *pair, x, y)))
+    items += [("nmos", d, draw_mos) for d in ota if d["model"] == "sg13_lv_nmos" and d["name"] not in ("XM1", "XM2")]
+    items.append(("passive", [by_name[n] for n in r1_names], draw_r1))
+    # the sense resistors are long, so they are folded into six segments
+    items += [("passive", d, lambda dr, d, x, y: draw_resistor(dr, d, x, y, 6 if value(d["params"]["l"]) > 100e-6 else 1))
+              for d in ota if d["model"] == "rppd"]
+    items += [("passive", d, draw_capacitor) for d in ota if d["model"] == "cap_cmim" and d["name"] not in ("XCc1", "XCc2")]
+
+    for stripe in fill_stripes(drawing, items, width):
         drawing.begin_stripe()
         x = 0.0
-        for device in row:
-            x = draw_mos(drawing, device, x, 0.0)
-        y = drawing.end_stripe(left, y) - STRIPE_GAP
-
-    # R1 between dummy segments, then OTA1's own passives
-    drawing.begin_stripe()
-    r1 = [by_name[n] for n in r1_names]
-    dummy = dict(r1[0], name="dummy", nets=["avss", "avss", "avss"])
-    x = 0.0
-    for device in [dummy] + r1 + [dummy]:
-        x = draw_resistor(drawing, device, x, 0.0)
-    for device in ota:
-        if device["model"] == "rppd":
-            # the sense resistors are long, so they are folded into six segments
-            x = draw_resistor(drawing, device, x, 0.0, 6 if value(device["params"]["l"]) > 100e-6 else 1)
-    for device in ota:
-        if device["model"] == "cap_cmim":
-            x = draw_capacitor(drawing, device, x, 0.0)
-    y = drawing.end_stripe(left, y)
+        run = []
+        for kind, device, draw in stripe + [(None, None, None)]:
+            if kind == "pmos":
+                run.append(device)
+                continue
+            if run:
+                x = draw_pmos_group(drawing, run, x + (1.5 if x else 0.0), 0.0)
+                run = []
+            if draw:
+                x = draw(drawing, device, x, 0.0)
+        y = drawing.end_stripe(0.0, y) - STRIPE_GAP
 
     join_stripes(drawing, read_schematic()["integrator1"]["ports"])
     drawing.top.flatten(1, True)
+    box = drawing.top.dbbox()
+    print("integrator1: %.1f um x %.1f um" % (box.width(), box.height()), file=sys.stderr)
     drawing.layout.write(path)
 
 
-def fill_rows(devices, width_of, limit=230.0):
-    rows, row, width = [], [], 0.0
-    for device in devices:
-        row.append(device)
-        width += width_of(device)
-        if width > limit:
-            rows.append(row)
-            row, width = [], 0.0
-    if row:
-        rows.append(row)
-    return rows
+def draw_r1(drawing, segments, x, y_base):
+    dummy = dict(segments[0], name="dummy", nets=["avss", "avss", "avss"])
+    for device in [dummy] + segments + [dummy]:
+        x = draw_resistor(drawing, device, x, y_base)
+    return x
+
+
+def fill_stripes(drawing, items, width):
+    """Items shared out into stripes no wider than width, each measured by drawing it on a scratch cell."""
+    scratch = drawing.layout.create_cell("scratch")
+    drawing.cell, drops = scratch, drawing.drops
+    widths = [draw(drawing, device, 0.0, 0.0) + (4.0 if kind == "pmos" else 0.0) for kind, device, draw in items]
+    drawing.layout.delete_cell(scratch.cell_index())
+    drawing.cell, drawing.drops = drawing.top, drops
+    stripes, used = [[]], 0.0
+    for item, item_width in zip(items, widths):
+        if stripes[-1] and used + item_width > width:
+            stripes.append([])
+            used = 0.0
+        stripes[-1].append(item)
+        used += item_width
+    return stripes
 
 
 def join_stripes(drawing, ports):
@@ -594,6 +600,10 @@ def join_stripes(drawing, ports):
         for net, place in stripe.items():
             tracks.setdefault(net, []).append(place)
     shared = sorted((net for net, places in tracks.items() if len(places) > 1), key=lambda n: (side(n), n))
+    left = snap(2.0 + len(shared) * SPINE_PITCH)
+    for instance in list(drawing.top.each_inst()):
+        instance.transform(db.DTrans(left, 0.0))
+    tracks = {net: [(tx + left, ty) for tx, ty in places] for net, places in tracks.items()}
     for k, net in enumerate(shared):
         sx = 1.0 + k * SPINE_PITCH
         ys = [ty for _, ty in tracks[net]]

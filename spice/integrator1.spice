@@ -24,8 +24,9 @@ XMb8 vbn vbn avss avss sg13_lv_nmos w=54u l=6u ng=6 as=12.96p ad=10.26p ps=74.88
 
 * input pair and tail
 * 520 um2 each for 1 mV offset at 3 sigma and for flicker noise, gm/ID near 22
-XM1 foldn inp tail avss sg13_lv_nmos w=400u l=1.3u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
-XM2 foldp inn tail avss sg13_lv_nmos w=400u l=1.3u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
+* Drawn interdigitated in one diffusion, so each source strip is shared with a neighbour finger.
+XM1 foldn inp tail avss sg13_lv_nmos w=400u l=1.3u ng=40 as=76p ad=76p ps=415.2u pd=415.2u
+XM2 foldp inn tail avss sg13_lv_nmos w=400u l=1.3u ng=40 as=76p ad=76p ps=415.2u pd=415.2u
 * fixed part of the tail, 70 uA, the common-mode loop adds about 140 uA through M0c
 XM0 tail ibias avss avss sg13_lv_nmos w=56u l=1u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u
 * tail bypass to the fold, a tenth of the pair's W/L
