@@ -531,21 +531,23 @@ def main(path, width=None):
             "n": {"fix": "vgn", "h": "swhn", "t0": "swn0", "t1": "swn1", "t2": "swn2", "t3": "swn3", "bottom": "fbp"}}
     x = max(draw_array(drawing, unit, nets, 0.0, 17.0), draw_switches(drawing, devices, 0.0, 0.0)) + 2.0
 
-    # Miller capacitors beside the array, where the stripe has room
-    for name in ("XCc1", "XCc2"):
+    # the common-mode capacitors fill the room beside the array
+    beside = ["XCslow", "XCs1", "XCs2"]
+    for name in beside:
         x = draw_capacitor(drawing, by_name[name], x, 0.0)
     y = drawing.end_stripe(0.0, 0.0) - STRIPE_GAP
-    width = width or drawing.stripe_width
+    width = width or drawing.stripe_width + 40.0
 
-    # OTA1 and R1, in stripes as wide as the first
-    items = [("pmos", device, draw_mos) for device in split_pmos([d for d in ota if d["model"] == "sg13_lv_pmos"])]
+    # OTA1's output stage in a stripe of its own, which keeps o1 and the outputs short
+    output = ["XM5", "XM6", "XM11", "XM12", "XMsun", "XMsup", "XM9", "XM10", "XM13", "XM14", "XRc1", "XRc2",
+              "XCc1", "XCc2"]
+    rest = [d for d in ota if d["name"] not in output + beside + ["XM1", "XM2"]]
+    items = [item(by_name[name]) for name in output] + [BREAK]
+    items += [item(d) for d in split_pmos([d for d in rest if d["model"] == "sg13_lv_pmos"])]
     items.append(("nmos", (by_name["XM1"], by_name["XM2"]), lambda dr, pair, x, y: draw_pair(dr, *pair, x, y)))
-    items += [("nmos", d, draw_mos) for d in ota if d["model"] == "sg13_lv_nmos" and d["name"] not in ("XM1", "XM2")]
+    items += [item(d) for d in rest if d["model"] == "sg13_lv_nmos"]
     items.append(("passive", [by_name[n] for n in r1_names], draw_r1))
-    # the sense resistors are long, so they are folded into six segments
-    items += [("passive", d, lambda dr, d, x, y: draw_resistor(dr, d, x, y, 6 if value(d["params"]["l"]) > 100e-6 else 1))
-              for d in ota if d["model"] == "rppd"]
-    items += [("passive", d, draw_capacitor) for d in ota if d["model"] == "cap_cmim" and d["name"] not in ("XCc1", "XCc2")]
+    items += [item(d) for d in rest if d["model"] in ("rppd", "cap_cmim")]
 
     for stripe in fill_stripes(drawing, items, width):
         drawing.begin_stripe()
@@ -569,6 +571,21 @@ def main(path, width=None):
     drawing.layout.write(path)
 
 
+BREAK = ("break", None, None)
+
+
+def item(device):
+    if device["model"] == "sg13_lv_pmos":
+        return ("pmos", device, draw_mos)
+    if device["model"] == "sg13_lv_nmos":
+        return ("nmos", device, draw_mos)
+    if device["model"] == "cap_cmim":
+        return ("passive", device, draw_capacitor)
+    # the sense resistors are long, so they are folded into six segments
+    segments = 6 if value(device["params"]["l"]) > 100e-6 else 1
+    return ("passive", device, lambda drawing, device, x, y: draw_resistor(drawing, device, x, y, segments))
+
+
 def draw_r1(drawing, segments, x, y_base):
     dummy = dict(segments[0], name="dummy", nets=["avss", "avss", "avss"])
     for device in [dummy] + segments + [dummy]:
@@ -580,15 +597,17 @@ def fill_stripes(drawing, items, width):
     """Items shared out into stripes no wider than width, each measured by drawing it on a scratch cell."""
     scratch = drawing.layout.create_cell("scratch")
     drawing.cell, drops = scratch, drawing.drops
-    widths = [draw(drawing, device, 0.0, 0.0) + (4.0 if kind == "pmos" else 0.0) for kind, device, draw in items]
+    widths = [draw(drawing, device, 0.0, 0.0) + (4.0 if kind == "pmos" else 0.0) if draw else 0.0
+              for kind, device, draw in items]
     drawing.layout.delete_cell(scratch.cell_index())
     drawing.cell, drawing.drops = drawing.top, drops
     stripes, used = [[]], 0.0
-    for item, item_width in zip(items, widths):
-        if stripes[-1] and used + item_width > width:
+    for entry, item_width in zip(items, widths):
+        if stripes[-1] and (used + item_width > width or entry is BREAK):
             stripes.append([])
             used = 0.0
-        stripes[-1].append(item)
+        if entry is not BREAK:
+            stripes[-1].append(entry)
         used += item_width
     return stripes
 
