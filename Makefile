@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CORNERS := tt slow_cold slow_hot fast_cold
 
-.PHONY: help all tables rtl layout extracted test signoff check tone-corners conversion blocks crossed \
+.PHONY: help all tables rtl layout layout-png extracted test signoff check tone-corners conversion blocks crossed \
 	trim-mismatch clean
 
 help:
@@ -19,6 +19,7 @@ help:
 	@echo "make trim-mismatch    20 mismatch samples of the trim search, and its drift over temperature"
 	@echo "make layout           build/gds/integrator1.gds"
 	@echo "make extracted        integrator1 extracted, with its fingers merged for simulation"
+	@echo "make layout-png       doc/integrator1_layout.png from the GDS"
 	@echo "make rtl              the trim logic for the co-simulation"
 	@echo "make tables           the gm/ID tables from ngspice sweeps"
 	@echo "make test             the measurement tests"
@@ -39,6 +40,9 @@ layout: build/gds/integrator1.gds
 build/gds/integrator1.gds: layout/integrator1.py spice/integrator1.spice
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/integrator1.py $@
+
+layout-png: build/gds/integrator1.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/integrator1_layout.png 900
 
 # Magic's extraction with the fingers merged back, which the sign-off simulates for integrator1
 extracted: build/extracted/integrator1_merged.spice

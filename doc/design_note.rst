@@ -21,11 +21,65 @@ C1 is 200 units of one MIM per side at the nominal value (152 fixed, 3 for the h
 48 for the bits), and R1 is four rppd segments per side. The reset switch closes through a 1.6 kOhm
 resistor, because a bare switch left OTA1 with 30 to 35 deg in the reset network at fast_cold.
 
-The layout (``layout/integrator1.py``, ``doc/integrator1_layout.png``) places every device in one row
-above a routing channel, with C1's arrays at the end. Magic extracts each finger and each MIM unit as a
-device of its own, which made the extracted netlist six times as costly as the schematic, so
-``scripts/merge_fingers.py`` merges the fingers of one device back into one multi-finger device with the
-summed junction areas, and integrator1's configuration signs off on that netlist.
+The layout (``layout/integrator1.py``, ``doc/integrator1_layout.png``) is a block of 345 um by 421 um.
+It is a stack of stripes, each a row of devices above its own routing channel, in which every net has a
+Metal3 track. A net that several channels carry is joined by a Metal4 spine in a column on the block's
+left edge. The stripes hold, from the top:
+
+#. C1, with the trim, half-step and reset switches in a row under it (the positive side's on the left)
+   and Cslow and the sense capacitors beside it.
+#. OTA1's output stage: the cascodes, the class-A devices, Rc and the Miller capacitors. Keeping them
+   together keeps o1 and the outputs off the long tracks, and left OTA1's phase margin where the
+   one-row layout had it.
+#. The other PMOS, the input pair, the other NMOS, and R1 with the sense resistors.
+
+Both sides of C1 share one array of 25 by 20 units inside a ring of dummy units, so the array is 27 by 22
+units at a pitch of 5.5 um. Rows alternate between the sides in the order p, n, n, p, so both sides
+have the same centroid. A unit's top plate can only be reached through TopMetal1, which is too coarse to
+run between units, so every row holds at most two runs of units. Each run is joined by a TopMetal1 bar
+to its group's bus on its own side of the array, and each row's bottom plates are joined on Metal5 and
+reach their side's Metal4 spine under the array. Every row has a point image (row r and row 19 - r of the
+same side, reflected left to right), so every group shares the array's centre. The exception is the half
+step, whose third unit sits alone near the left edge. The runs of a side are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row pair (of five a side)
+     - Left run
+     - Right run
+   * - 1
+     - t0, 3 units
+     - fixed, 22 units
+   * - 2
+     - t2, 12 units
+     - fixed, 13 units
+   * - 3
+     - t3, 24 units
+     - half step, 1 unit
+   * - 4
+     - t1, 6 units
+     - fixed, 19 units
+   * - 5
+     - 2 spare units, then the half step's third unit
+     - fixed, 22 units (3 spare units at the image's end)
+
+Dummy units are real MIM units with both plates on one net, so LVS drops them as shorted devices. The
+top and bottom rows of the ring are on avss, and the units at a row's ends are on the bar that runs over
+them.
+
+The input pair is one diffusion of 82 fingers of 10 um. Two-finger units share a drain strip and
+follow ABBA order, with a dummy finger at each end whose gate and outer strip are on the tail. Every
+source strip is therefore shared by two fingers, so each device's as and ps in the schematic (76 um2 and
+415.2 um) equal its ad and pd. M1's gates are contacted above the diffusion and M2's below, each on its own
+Metal1 bus. R1's segments are drawn in the order p1, n1, n2, p2, p3, n3, n4, p4 between two dummy
+segments on avss, and each 192 um sense resistor is folded into six segments in series, which LVS
+merges back into one.
+
+Magic extracts each finger and each MIM unit as a device of its own, which made the extracted netlist
+six times as costly as the schematic, so ``scripts/merge_fingers.py`` merges the fingers of one device
+back into one multi-finger device with the summed junction areas, and integrator1's configuration signs
+off on that netlist. ``scripts/layout_png.py`` draws the picture from the GDS.
 
 Integrator 2
 ------------

@@ -18,10 +18,10 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCHEMATIC = os.path.join(HERE, "..", "spice", "integrator1.spice")
 
-ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
-TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+TOPMETAL1 = (126, 0)
 METAL3_TEXT = (30, 25)
 
 TRACK_PITCH = 1.6
@@ -31,6 +31,7 @@ WIRE = 0.26
 UNIT_PITCH = 5.5
 BUS_PITCH = 1.8
 STRIPE_GAP = 3.0
+BREAK = ("break", None, None)
 
 
 # schematic
@@ -363,13 +364,14 @@ def array_rows():
             mirrored = row[::-1]
             if runs[0][0] is None:
                 # the spare units stay at the row ends, so the lone half-step unit is left out here
-                mirrored = ["fix"] * 22 + [None] * 3
+                group, count = runs[-1]
+                mirrored = [group] * count + [None] * (COLUMNS - count)
             rows[low], rows[high] = row, mirrored
     return rows, sides
 
 
 def draw_array(drawing, unit, nets, x, y):
-    """Both sides of C1 in one array with a ring of dummy units; returns the array's span and the bus drops."""
+    """Both sides of C1 in one array inside a ring of dummy units; returns the right edge of its buses."""
     rows, sides = array_rows()
     pitch = UNIT_PITCH
     inset = (pitch - unit) / 2
@@ -422,7 +424,7 @@ def draw_array(drawing, unit, nets, x, y):
     drawing.drop("avss", avss_x, y - 2.4, METAL4)
 
     # active rows
-    spines = {"p": cell_x(12), "n": cell_x(14)}
+    spines = {"p": cell_x(12), "n": cell_x(15)}
     for r, row in enumerate(rows):
         grid_row = r + 1
         cy = cell_y(grid_row) + pitch / 2
@@ -515,7 +517,7 @@ def split_pmos(devices):
     return pmos
 
 
-def main(path, width=None):
+def main(path):
     drawing = Drawing()
     devices = flatten(read_schematic())
     by_name = {d["name"]: d for d in devices}
@@ -529,6 +531,11 @@ def main(path, width=None):
     unit = value(arrays[0]["params"]["w"]) * 1e6
     nets = {"p": {"fix": "vgp", "h": "swhp", "t0": "swp0", "t1": "swp1", "t2": "swp2", "t3": "swp3", "bottom": "fbn"},
             "n": {"fix": "vgn", "h": "swhn", "t0": "swn0", "t1": "swn1", "t2": "swn2", "t3": "swn3", "bottom": "fbp"}}
+    rows, sides = array_rows()
+    for device in arrays:
+        group, side_name = re.match(r"XC(fix|h|t\d)([pn])$", device["name"]).groups()
+        drawn = sum(row.count(group) for row, row_side in zip(rows, sides) if row_side == side_name)
+        assert drawn == int(device["params"]["m"]), "%s: %d units drawn" % (device["name"], drawn)
     x = max(draw_array(drawing, unit, nets, 0.0, 17.0), draw_switches(drawing, devices, 0.0, 0.0)) + 2.0
 
     # the common-mode capacitors fill the room beside the array
@@ -536,7 +543,7 @@ def main(path, width=None):
     for name in beside:
         x = draw_capacitor(drawing, by_name[name], x, 0.0)
     y = drawing.end_stripe(0.0, 0.0) - STRIPE_GAP
-    width = width or drawing.stripe_width + 40.0
+    width = drawing.stripe_width + 40.0
 
     # OTA1's output stage in a stripe of its own, which keeps o1 and the outputs short
     output = ["XM5", "XM6", "XM11", "XM12", "XMsun", "XMsup", "XM9", "XM10", "XM13", "XM14", "XRc1", "XRc2",
@@ -569,9 +576,6 @@ def main(path, width=None):
     box = drawing.top.dbbox()
     print("integrator1: %.1f um x %.1f um" % (box.width(), box.height()), file=sys.stderr)
     drawing.layout.write(path)
-
-
-BREAK = ("break", None, None)
 
 
 def item(device):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Picture of a drawn block for the design note: python3 scripts/layout_png.py GDS PNG [WIDTH]."""
+"""Picture of a drawn block for the design note, with KLayout's Python: layout_png.py GDS PNG [WIDTH]."""
 import sys
 
 import klayout.db as db

@@ -68,9 +68,10 @@ noise bench's time-out, put the conversion deck back on gear and mend the CPU ti
 | Supply power while converting (`conversion.power_mw`) | ≤ 3.6 mW | open | | | | as above |
 | Trim logic bench, reset test, flow (`logic.*`, `flow.*`) | 0 failures, 0 unknowns, no violation, slack ≥ 0 | | | | | not built yet |
 
-integrator1's layout passes drc, lvs and pex in `signoff/integrator1.toml`, whose planted layout fault
-(two trim buses swapped) is caught by lvs. The tone bench's search and conversion cost 4.1 s to 4.8 s of
-CPU a clock cycle. Runs outside CI (crossed corners, -3 dBFS headroom, trim centring and drift) are in
+integrator1 is drawn as a block of 345 um by 421 um, with C1 in a two-dimensional common-centroid
+array inside a ring of dummy units (`doc/design_note.rst`). Its layout passes drc, lvs and pex in
+`signoff/integrator1.toml`, whose planted layout fault (two trim buses swapped) is caught by lvs. The
+tone bench's search and conversion cost 4.1 s to 4.8 s of CPU a clock cycle. Runs outside CI (crossed corners, -3 dBFS headroom, trim centring and drift) are in
 `doc/runs.rst`.
 
 ![integrator1 layout](doc/integrator1_layout.png)
