@@ -45,9 +45,9 @@ XMxp foldp vcm tail avss sg13_lv_nmos w=40u l=1.3u ng=4 as=10.6p ad=7.6p ps=62.1
 * 48 uA
 XM3 foldn vbp avdd avdd sg13_lv_pmos w=72u l=2u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u
 XM4 foldp vbp avdd avdd sg13_lv_pmos w=72u l=2u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u
-* about 125 uA
-XM3s foldn cmslow avdd avdd sg13_lv_pmos w=240u l=2u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u
-XM4s foldp cmslow avdd avdd sg13_lv_pmos w=240u l=2u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u
+* about 125 uA, drawn as two halves with a tie between them, so two more outer source strips
+XM3s foldn cmslow avdd avdd sg13_lv_pmos w=240u l=2u ng=24 as=51.6p ad=45.6p ps=290.32u pd=249.12u
+XM4s foldp cmslow avdd avdd sg13_lv_pmos w=240u l=2u ng=24 as=51.6p ad=45.6p ps=290.32u pd=249.12u
 
 * cascodes and fold sinks
 * gm/ID near 15 at 60 uA
