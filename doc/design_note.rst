@@ -40,12 +40,13 @@ run between units, so every row holds at most two runs of units. Each run is joi
 to its group's bus on its own side of the array, and each row's bottom plates are joined on Metal5 and
 reach their side's Metal4 spine under the array. Every row has a point image (row r and row 19 - r of the
 same side, reflected left to right), so every group shares the array's centre. The exception is the half
-step, whose third unit sits alone near the left edge. The runs of a side are:
+step, whose third unit sits alone near the left edge. The runs of the positive side, from the outside in,
+are:
 
 .. list-table::
    :header-rows: 1
 
-   * - Row pair (of five a side)
+   * - Row pair
      - Left run
      - Right run
    * - 1
@@ -63,6 +64,9 @@ step, whose third unit sits alone near the left edge. The runs of a side are:
    * - 5
      - 2 spare units, then the half step's third unit
      - fixed, 22 units (3 spare units at the image's end)
+
+The negative side takes the same pairs in the order 2, 3, 4, 5, 1, so that on both sides t2 lies next
+to t3 and t1 next to the fifth pair, and the groups couple alike to their neighbours.
 
 Dummy units are real MIM units with both plates on one net, so LVS drops them as shorted devices. The
 top and bottom rows of the ring are on avss, and the units at a row's ends are on the bar that runs over

@@ -356,9 +356,12 @@ def array_rows():
     sides = []
     for r in range(ROWS):
         sides.append("p" if r % 4 in (0, 3) else "n")
+    # The negative side takes the pairs in another order, so that on both sides the same groups lie
+    # in neighbouring rows and couple alike.
+    orders = {"p": [0, 1, 2, 3, 4], "n": [1, 2, 3, 4, 0]}
     for side_name in "pn":
         mine = [r for r in range(ROWS) if sides[r] == side_name]
-        for k, runs in enumerate(PAIRS):
+        for k, runs in enumerate(PAIRS[i] for i in orders[side_name]):
             low, high = mine[k], mine[-1 - k]
             row = [g for g, count in runs for _ in range(count)]
             mirrored = row[::-1]
