@@ -30,7 +30,7 @@ left edge. The stripes hold, from the top:
    and Cslow and the sense capacitors beside it.
 #. OTA1's output stage: the cascodes, the class-A devices, Rc and the Miller capacitors. Keeping them
    together keeps o1 and the outputs off the long tracks, and left OTA1's phase margin where the
-   one-row layout had it.
+   earlier one-row layout had it (59.5 deg at fast_cold).
 #. The other PMOS, the input pair, the other NMOS, and R1 with the sense resistors.
 
 Both sides of C1 share one array of 25 by 20 units inside a ring of dummy units, so the array is 27 by 22
