@@ -24,8 +24,9 @@ XMb8 vbn vbn avss avss sg13_lv_nmos w=54u l=6u ng=6 as=12.96p ad=10.26p ps=74.88
 
 * input pair and tail
 * 520 um2 each for 1 mV offset at 3 sigma and for flicker noise, gm/ID near 22
-XM1 foldn inp tail avss sg13_lv_nmos w=400u l=1.3u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
-XM2 foldp inn tail avss sg13_lv_nmos w=400u l=1.3u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
+* Drawn interdigitated in one diffusion, so each source strip is shared with a neighbour finger.
+XM1 foldn inp tail avss sg13_lv_nmos w=400u l=1.3u ng=40 as=76p ad=76p ps=415.2u pd=415.2u
+XM2 foldp inn tail avss sg13_lv_nmos w=400u l=1.3u ng=40 as=76p ad=76p ps=415.2u pd=415.2u
 * fixed part of the tail, 70 uA, the common-mode loop adds about 140 uA through M0c
 XM0 tail ibias avss avss sg13_lv_nmos w=56u l=1u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u
 * tail bypass to the fold, a tenth of the pair's W/L
@@ -44,9 +45,9 @@ XMxp foldp vcm tail avss sg13_lv_nmos w=40u l=1.3u ng=4 as=10.6p ad=7.6p ps=62.1
 * 48 uA
 XM3 foldn vbp avdd avdd sg13_lv_pmos w=72u l=2u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u
 XM4 foldp vbp avdd avdd sg13_lv_pmos w=72u l=2u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u
-* about 125 uA
-XM3s foldn cmslow avdd avdd sg13_lv_pmos w=240u l=2u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u
-XM4s foldp cmslow avdd avdd sg13_lv_pmos w=240u l=2u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u
+* about 125 uA, drawn as two halves with a tie between them, so two more outer source strips
+XM3s foldn cmslow avdd avdd sg13_lv_pmos w=240u l=2u ng=24 as=51.6p ad=45.6p ps=290.32u pd=249.12u
+XM4s foldp cmslow avdd avdd sg13_lv_pmos w=240u l=2u ng=24 as=51.6p ad=45.6p ps=290.32u pd=249.12u
 
 * cascodes and fold sinks
 * gm/ID near 15 at 60 uA
