@@ -61,22 +61,22 @@ signoff: rtl layout extracted
 check: rtl layout extracted test signoff
 
 # one bench at one corner: make sim-ota1 CORNER=slow_cold
-sim-%: rtl
+sim-%: rtl extracted
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-blocks: rtl
+blocks: rtl extracted
 	@for bench in ota1 ota2 reference dac quantizer noise; do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
-tone-corners: rtl
+tone-corners: rtl extracted
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) tone --corner $$corner || exit 1; done
 
-conversion: rtl
+conversion: rtl extracted
 	signoff sim $(CONFIG) conversion --corner tt
 
-crossed: rtl
+crossed: rtl extracted
 	signoff run sweeps/crossed.toml
 
-trim-mismatch: rtl
+trim-mismatch: rtl extracted
 	signoff run sweeps/trim.toml
 
 clean:

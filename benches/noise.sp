@@ -42,6 +42,23 @@ ldc2n vg2n x2p 1e6
 
 .options rshunt=1e9 itl1=1000 gminsteps=0
 .nodeset v(vcm)={vdd/2} v(vg1p)={vdd/2} v(vg1n)={vdd/2} v(x1p)={vdd/2} v(x1n)={vdd/2} v(vg2p)={vdd/2} v(vg2n)={vdd/2} v(x2p)={vdd/2} v(x2n)={vdd/2}
+* OTA1's inner nodes, by corner supply and under both the schematic's and the extraction's names
+.if (vdd < 1.1)
+.nodeset v(xint1.xamp.cmslow)=0.55 v(xint1.xamp.cmsref)=0.53 v(xint1.xamp.o1n)=0.53 v(xint1.xamp.o1p)=0.53 v(xint1.xamp.cmbal)=0.53 v(xint1.xamp.cmref)=0.53
+.nodeset v(xint1.xamp.foldn)=0.84 v(xint1.xamp.foldp)=0.84 v(xint1.xamp.tail)=0.24 v(xint1.xamp.cmstail)=0.18 v(xint1.xamp.cmtail)=0.17 v(xint1.xamp.cmn)=0.44
+.nodeset v(xint1.xamp_cmslow)=0.55 v(xint1.xamp_cmsref)=0.53 v(xint1.xamp_o1n)=0.53 v(xint1.xamp_o1p)=0.53 v(xint1.xamp_cmbal)=0.53 v(xint1.xamp_cmref)=0.53
+.nodeset v(xint1.xamp_foldn)=0.84 v(xint1.xamp_foldp)=0.84 v(xint1.xamp_tail)=0.24 v(xint1.xamp_cmstail)=0.18 v(xint1.xamp_cmtail)=0.17 v(xint1.xamp_cmn)=0.44
+.elseif (vdd > 1.25)
+.nodeset v(xint1.xamp.cmslow)=0.85 v(xint1.xamp.cmsref)=0.85 v(xint1.xamp.o1n)=0.85 v(xint1.xamp.o1p)=0.85 v(xint1.xamp.cmbal)=0.85 v(xint1.xamp.cmref)=0.85
+.nodeset v(xint1.xamp.foldn)=1.06 v(xint1.xamp.foldp)=1.06 v(xint1.xamp.tail)=0.41 v(xint1.xamp.cmstail)=0.36 v(xint1.xamp.cmtail)=0.35 v(xint1.xamp.cmn)=0.37
+.nodeset v(xint1.xamp_cmslow)=0.85 v(xint1.xamp_cmsref)=0.85 v(xint1.xamp_o1n)=0.85 v(xint1.xamp_o1p)=0.85 v(xint1.xamp_cmbal)=0.85 v(xint1.xamp_cmref)=0.85
+.nodeset v(xint1.xamp_foldn)=1.06 v(xint1.xamp_foldp)=1.06 v(xint1.xamp_tail)=0.41 v(xint1.xamp_cmstail)=0.36 v(xint1.xamp_cmtail)=0.35 v(xint1.xamp_cmn)=0.37
+.else
+.nodeset v(xint1.xamp.cmslow)=0.7 v(xint1.xamp.cmsref)=0.7 v(xint1.xamp.o1n)=0.7 v(xint1.xamp.o1p)=0.7 v(xint1.xamp.cmbal)=0.7 v(xint1.xamp.cmref)=0.7
+.nodeset v(xint1.xamp.foldn)=0.93 v(xint1.xamp.foldp)=0.93 v(xint1.xamp.tail)=0.35 v(xint1.xamp.cmstail)=0.29 v(xint1.xamp.cmtail)=0.28 v(xint1.xamp.cmn)=0.39
+.nodeset v(xint1.xamp_cmslow)=0.7 v(xint1.xamp_cmsref)=0.7 v(xint1.xamp_o1n)=0.7 v(xint1.xamp_o1p)=0.7 v(xint1.xamp_cmbal)=0.7 v(xint1.xamp_cmref)=0.7
+.nodeset v(xint1.xamp_foldn)=0.93 v(xint1.xamp_foldp)=0.93 v(xint1.xamp_tail)=0.35 v(xint1.xamp_cmstail)=0.29 v(xint1.xamp_cmtail)=0.28 v(xint1.xamp_cmn)=0.39
+.endif
 .control
 set num_threads=1
 * Newton alone reaches the operating point with the inductors and rshunt at 1 GOhm. Gmin stepping
