@@ -111,11 +111,6 @@ comparator trips at zero differential with its inputs at vcm. In trim mode the i
 integrator 1 on the strings, and the top comparator's trip point is then the whole chain from vref to
 the comparator, which the threshold bench measures under mismatch.
 
-The reference amplifier's offset and the mirror from the Rref leg to ilad move every threshold by the
-same fraction. The amplifier's load is therefore degenerated rather than enlarged, and the vref family
-is 2 um long, with a resistor in series with Cc whose zero restores the phase margin (54.5 deg at
-fast_cold). The reference then starts in up to 432 ns, inside the 500 ns that the tester waits after the ramp.
-
 Trim
 ----
 
@@ -183,7 +178,8 @@ the budget, so the tighter project row on the whole threshold is what holds it.
 
 Where the budget stands: OTA1's offset is inside its line (3 sigma of 0.58 mV to 0.62 mV in CI's
 20-sample runs), but the whole top threshold spreads from -11.0 mV to +8.8 mV at 3 sigma at slow_cold
-(sigma 3.3 mV, scratch run), still over its 8 mV, and with it the sum reaches about 6.5 %. The
-comparator alone takes 6.6 mV at 3 sigma, so the ladder's mirrors and the reference need to improve
-further (``doc/failures/threshold-reference-mirrors.rst``). The row ``threshold_top``
+(sigma 3.3 mV, scratch run) with a reference that was tried and taken back, still over its 8 mV.
+With the reference as built the CI run of 6170006 gave -20.0 mV to +17.8 mV (sigma 6.3 mV), and the sum
+reaches about 8.3 %. The comparator alone takes 6.6 mV at 3 sigma, so the ladder's mirrors and the
+reference both need to improve (``doc/failures/threshold-reference-mirrors.rst``). The row ``threshold_top``
 and the trim mismatch runs stay open until then.

@@ -42,31 +42,20 @@ XRtail avdd tails avss rppd w=0.8u l=46u b=0 m=1
 XMtail tail vpa tails avdd sg13_lv_pmos w=6.4u l=1u ng=1 as=2.18p ad=2.18p ps=13.5u pd=13.5u
 
 * amplifier, PMOS pair for the 0.25 V input
-* The offset goes straight into every threshold as a fraction of vref. 20 um2 in the pair and a
-* degenerated load hold it to about 0.34 % (1 sigma), against 0.58 % with 10 um2 and a bare load.
-XM1 a1 vref tail tail sg13_lv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.7u pd=40.7u
-XM2 vo s tail tail sg13_lv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=40.7u pd=40.7u
-* 25 kOhm under each load device cuts its share of the offset by about 1.6 while a1 stays a fast
-* node, which a larger load would not. a1 still sits 0.18 V below the tail at slow_hot.
-XM3 a1 a1 a1s avss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRl3 a1s avss avss rppd w=1u l=96.15u b=0 m=1
-XM4 vo a1 a4s avss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRl4 a4s avss avss rppd w=1u l=96.15u b=0 m=1
-* Rz puts a zero at about 5 MHz, close to the loop's crossover, which pays for the slower vpb node
-* of the 2 um family below (54 deg instead of 30 deg at fast_cold).
-XRcz vo ccz avss rppd w=1u l=38.5u b=0 m=1
-XCc ccz avss cap_cmim w=44.7u l=44.7u
+XM1 a1 vref tail tail sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XM2 vo s tail tail sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XM3 a1 a1 avss avss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4 vo a1 avss avss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCc vo avss cap_cmim w=44.7u l=44.7u
 
 * loop driver and vref family: diode, Rref leg, idac1, idac2, ilad
-* Rs2 (13 kOhm) lifts vo to the level of a1, so both pair devices see the same drain voltage.
-XRs2 n2gs avss avss rppd w=1u l=50u b=0 m=1
+XRs2 n2gs avss avss rppd w=1u l=38.5u b=0 m=1
 XMdrv vpb vo n2gs avss sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
-* L = 2 um holds the Rref leg to ilad mirror to about 0.3 % (1 sigma) against 0.5 % at 1 um.
 XRpb0 avdd pb0s avss rppd w=2u l=46u b=0 m=1
-XMpb0 pb0d vpb pb0s avdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+XMpb0 pb0d vpb pb0s avdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 XMcb0 vpb vcasp pb0d avdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 XRpb1 avdd pb1s avss rppd w=2u l=46u b=0 m=1
-XMpb1 pb1d vpb pb1s avdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+XMpb1 pb1d vpb pb1s avdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 XMcb1 s vcasp pb1d avdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 * Rref: seven of the ladder's unit resistors in series, so the ladder's I R stays 2/7 of vref over process
 XRref1 s r1 avss rppd w=1u l=13.63u b=0 m=1
@@ -77,13 +66,13 @@ XRref5 r4 r5 avss rppd w=1u l=13.63u b=0 m=1
 XRref6 r5 r6 avss rppd w=1u l=13.63u b=0 m=1
 XRref7 r6 avss avss rppd w=1u l=13.63u b=0 m=1
 XRpb2 avdd pb2s avss rppd w=2u l=46u b=0 m=1
-XMpb2 pb2d vpb pb2s avdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+XMpb2 pb2d vpb pb2s avdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 XMcb2 idac1 vcasp pb2d avdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 XRpb3 avdd pb3s avss rppd w=2u l=46u b=0 m=1
-XMpb3 pb3d vpb pb3s avdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+XMpb3 pb3d vpb pb3s avdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 XMcb3 idac2 vcasp pb3d avdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 XRpb4 avdd pb4s avss rppd w=2u l=46u b=0 m=1
-XMpb4 pb4d vpb pb4s avdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+XMpb4 pb4d vpb pb4s avdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 XMcb4 ilad vcasp pb4d avdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 
 * vcm divider
