@@ -42,8 +42,8 @@ Cdacp vgp 0 0.32p
 Cdacn vgn 0 0.32p
 
 * integrator 2 input, quantizer and wire at the outputs
-R21p outp vcmsrc 12k
-R21n outn vcmsrc 12k
+R21p outp vcmsrc 13k
+R21n outn vcmsrc 13k
 Cloadp outp 0 0.17p
 Cloadn outn 0 0.17p
 
@@ -71,8 +71,8 @@ Rrdcn cvgn coutp 2Meg
 Crdp cvgp 0 0.32p
 Crdn cvgn 0 0.32p
 Xcm cvgp cvgn coutp coutn csenp csenn vcm ibias2 avdd2 0 integrator1_ota
-Rr21p coutp vcmsrc 12k
-Rr21n coutn vcmsrc 12k
+Rr21p coutp vcmsrc 13k
+Rr21n coutn vcmsrc 13k
 Crlp coutp 0 0.17p
 Crln coutn 0 0.17p
 Vcinjp coutp csenp dc 0 ac 1

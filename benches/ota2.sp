@@ -51,8 +51,8 @@ Iinjn 0 outn dc 0 ac 0
 * common-mode loop, broken at the sense ports of a bare OTA2
 Vavdd2 avdd2 0 {vdd}
 Ibias2 0 ibias2 10u
-Rr1p vcmsrc cvgp 12k
-Rr1n vcmsrc cvgn 12k
+Rr1p vcmsrc cvgp 13k
+Rr1n vcmsrc cvgn 13k
 * C2 follows the code, and Rrst closes to Rr and its switch in reset
 Cr2p cvgp cmidp 0.5p
 Cr2n cvgn cmidn 0.5p

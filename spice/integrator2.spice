@@ -101,11 +101,11 @@ XCslow cmslow cmctl cap_cmim w=18.26u l=18.26u
 .subckt integrator2 inp inn vgp vgn outp outn fbp fbn trim3 trim2 trim1 trim0 rst vcm ibias avdd avss
 
 * input resistors
-* R21, 12.0 kOhm at tt
-* Sized from the measured ramp rather than from C2's drawn value. With 13.02 kOhm the ramp at
-* the code found ran 8.4 % slow at tt, so both R21 and Rz are 0.923 times that length.
-XRinp inp vgp avss rppd w=2u l=92.72u b=0 m=1
-XRinn inn vgn avss rppd w=2u l=92.72u b=0 m=1
+* R21, 13.02 kOhm at tt, with C2 at code 8 gives w21 = 2.4
+* Its ramp at the code found runs 8 % slow (tone bench). Centring it at 12.0 kOhm halved the
+* headroom at slow_cold and cost the SNDR at tt, so the loop keeps this value.
+XRinp inp vgp avss rppd w=2u l=100.49u b=0 m=1
+XRinn inn vgn avss rppd w=2u l=100.49u b=0 m=1
 
 * amplifier
 Xamp vgp vgn outp outn outp outn vcm ibias avdd avss integrator2_ota
@@ -126,8 +126,8 @@ XMirstp rst_n rst avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 * positive side capacitor array
 * C2 is built from one 2.463 fF unit (C2 at code 8 over 203), so that
 * C2(code) = 155 + 6 code units, 0.775 to 1.225 of 200 units.
-* Rz, 18.6 kOhm at tt, 1.551 times R21 for tz = 0.646
-XRzp midp fbn avss rppd w=1u l=72.25u b=0 m=1
+* Rz, 20.19 kOhm at tt for tz = 0.646 at code 8
+XRzp midp fbn avss rppd w=1u l=78.3u b=0 m=1
 * fixed part, 155 units
 XCfixp vgp midp cap_cmim w=1.2292u l=1.2292u m=155
 * 6 units
@@ -162,7 +162,7 @@ XMrpp vgp rst_n resetp avdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8
 XRrp resetp midp avss rppd w=1u l=19.19u b=0 m=1
 
 * negative side capacitor array
-XRzn midn fbp avss rppd w=1u l=72.25u b=0 m=1
+XRzn midn fbp avss rppd w=1u l=78.3u b=0 m=1
 XCfixn vgn midn cap_cmim w=1.2292u l=1.2292u m=155
 XCt0n swn0 midn cap_cmim w=1.2292u l=1.2292u m=6
 XMt0nn swn0 trim0 vgn avss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -11,7 +11,15 @@ lag only delays such a ramp, so it is not the cause, as first assumed. The produ
 found was 8.4 % high. The code at tt is 7, which puts C2 3 % below its code-8 value; the rest was not
 traced to R21 or to C2's unit and switches.
 
-Fix: R21 and Rz are both 0.923 times their former length (12.0 kOhm and 18.6 kOhm at tt), which
-centres R21 C2 on the measured ramp and keeps Rz/R21, the direct path's weight, at 1.551. A tone run
-at tt on commit f75e8fa (scratch, schematic) then gave +0.89 %. OTA2's phase margin at fast_cold rose
-from 57.5 to 58.9 deg and its reset margin from 52.7 to 54.3 deg.
+A first fix made R21 and Rz both 0.923 times their length (12.0 kOhm and 18.6 kOhm at tt), which
+keeps Rz/R21 at 1.551. Tone runs on commit f75e8fa (scratch, schematic) then gave +0.89 % at tt,
++2.49 % at slow_cold and +4.80 % at slow_hot, but the loop swung integrator 2 much harder. At
+slow_cold the headroom at -6 dBFS fell from 312 mV to 155 mV (the same deck with the former R21 and
+Rz), and a whole conversion at tt (-3 dBFS, code 7) gave 65.6 dB with x2 at 90 mV from the rail,
+against 71.2 dB for the first cut. The loop as built is stable with the larger R21 C2 and not with
+its nominal value, so the first fix was taken back.
+
+Fix: none yet. The row's reference value is the loop's w21 = 2.4, and the loop prefers about 2.2
+with OTA2 as it is. Either the loop's coefficients are set again for the integrator 2 that was
+built, or OTA2 becomes fast enough that the nominal value is stable. ``trim_rc2_error`` stays in
+``signoff/pending``.
