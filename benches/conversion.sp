@@ -11,8 +11,6 @@ luzdeltasigma conversion: stored code loaded after power-up, then a long -3 dBFS
 .param settle=128
 .param tstop={trel + (settle + record + 8)*ts}
 .include $ROOT/benches/bench.inc
-* With trap this deck stopped at 1.07 us with "timestep too small" (CI run of 6170006), so it keeps gear.
-.options method=gear
 .include $ROOT/spice/luzdeltasigma.spice
 xdut inp inn vcm vref ibias clk clk_logic
 + lcode3 lcode2 lcode1 lcode0 lsearch lmeasure lrst1 lrst2 ldacen
