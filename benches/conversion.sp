@@ -1,8 +1,8 @@
 luzdeltasigma conversion: stored code loaded after power-up, then a long -3 dBFS record
 .param ts=15.625n
 .param trel=600n
-* the code that the search finds at tt (tone bench)
-.param code=7
+* the code that the search finds at tt (tone bench, integrator1 as drawn)
+.param code=6
 * -3 dBFS of 1.0 Vpp differential, 3 periods in the record. The record is 512 cycles because the
 * tone bench measured 3.9 s of CPU a cycle at tt, above the 2 s that allows 1024.
 .param amp=0.3540
