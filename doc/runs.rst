@@ -81,6 +81,78 @@ All seven trip points stayed within 4 mV of ideal at every crossing. OTA2's comm
 margin by 0.6 deg at slow_fastrc (code 15), and the case stays in ``signoff/pending``. The DAC and trim
 benches at the crossings are below.
 
+The same crossings on commit 01b8496 (``make crossed``, with integrator1 as drawn, the faster OTA1
+start-up and the trim bench releasing 500 ns after the ramp):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_fastrc
+     - fast_slowrc
+     - slow_cold_high
+     - fast_hot_low
+   * - ``ota1.gain_db``
+     - ≥ 60
+     - 81.0
+     - 63.4
+     - 82.8
+     - 64.5
+   * - ``ota1.pm_deg``
+     - ≥ 55
+     - 61.3
+     - 67.7
+     - 70.6
+     - 58.4
+   * - ``ota1.cmfb_pm_deg``
+     - ≥ 45
+     - **44.7 (missed)**
+     - 53.6
+     - 56.7
+     - **42.7 (missed)**
+   * - ``ota1.reset_pm_deg``
+     - ≥ 45
+     - 55.2
+     - 62.4
+     - 67.6
+     - 48.6
+   * - ``ota1.startup_ns``
+     - 
+     - 136
+     - 275
+     - 305
+     - 184
+   * - ``ota2.cmfb_pm_deg``
+     - ≥ 45
+     - **44.4 (missed)**
+     - 61.0
+     - 63.4
+     - 47.1
+   * - ``reference.pm_deg``
+     - ≥ 45
+     - 65.8
+     - 78.7
+     - 77.2
+     - 68.1
+   * - ``quantizer.resolve_ns``
+     - ≤ 7.81
+     - 0.53
+     - 0.23
+     - 0.30
+     - 0.33
+   * - ``trim.rc_error_pct`` (code)
+     - ±6 %
+     - stopped at 460 ns
+     - +0.89 (0)
+     - +1.91 (1)
+     - +1.43 (13)
+
+OTA1's start-up aid took about 6 deg from its common-mode loop, which now misses 45 deg at fast_hot_low
+and slow_fastrc. The trim bench at slow_fastrc stopped with "timestep too small" at 460 ns, during
+start-up. OTA2's loop still misses by 0.6 deg at slow_fastrc. All three stay in ``signoff/pending``.
+The dac bench has no row in the crossed configuration and did not run.
+
 Headroom at -3 dBFS
 -------------------
 
