@@ -174,8 +174,10 @@ Offsets of the random parts add by root sum of squares, the rest adds directly.
 OTA1's ramp lag makes the search see a slightly larger RC than the conversion has, about 1 %. The unit
 capacitor is sized with this lag included, so the lag is part of the centring and not of the budget.
 The search lands on code 7 at tt on the schematic and on code 6 with integrator1 as drawn, because the
-drawn wiring adds about 100 fF across each side of C1. Code 8 is not the aim: slow_hot searches down to
-codes 0 and 1 and fast_cold up to 14 and 15, so tt sits where both ends keep a code in hand. The comparator's own locked rows allow 15 mV, which would overrun
+drawn wiring adds about 100 fF across each side of C1. Code 8 is not the aim. With integrator1 as
+drawn, slow_hot already lands on code 0 (+1.7 %) and fast_cold on code 15 (+2.6 %), so the corners use
+the whole range, and tt sits between them. A part beyond either end keeps the end code, whose error
+grows by 3 % a code. The comparator's own locked rows allow 15 mV, which would overrun
 the budget, so the tighter project row on the whole threshold is what holds it.
 
 Where the budget stands: OTA1's offset is inside its line (3 sigma of 0.58 mV to 0.62 mV in CI's
