@@ -1,8 +1,8 @@
 * comparator_offset: trip points of the top comparator under a slow differential ramp
 
-* reltol 1e-3 with KLU and a free time step (0.5 ns print step) moved the trip points by 0.01 mV
-* against reltol 1e-4 with 50 ps steps, at a quarter of the CPU time
-.options method=gear reltol=1e-3 klu
+* A free time step (0.5 ns print step) moved the trip points by 0.01 mV against 50 ps steps, at a
+* third of the CPU time. reltol 1e-3 stopped two of 30 samples with "timestep too small" on vbn.
+.options method=gear reltol=1e-4 klu
 .csparam vdd={vdd}
 .csparam dvdd={dvdd}
 

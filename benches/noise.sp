@@ -40,7 +40,7 @@ ldc1n vg1n x1p 1e6
 ldc2p vg2p x2n 1e6
 ldc2n vg2n x2p 1e6
 
-.options rshunt=1e9 itl1=1000 gminsteps=0
+.options rshunt=1e10 itl1=1000 gminsteps=0
 .nodeset v(vcm)={vdd/2} v(vg1p)={vdd/2} v(vg1n)={vdd/2} v(x1p)={vdd/2} v(x1n)={vdd/2} v(vg2p)={vdd/2} v(vg2n)={vdd/2} v(x2p)={vdd/2} v(x2n)={vdd/2}
 * OTA1's inner nodes, by corner supply and under both the schematic's and the extraction's names
 .if (vdd < 1.1)
@@ -61,7 +61,7 @@ ldc2n vg2n x2p 1e6
 .endif
 .control
 set num_threads=1
-* Newton alone reaches the operating point with the inductors and rshunt at 1 GOhm. Gmin stepping
+* Newton alone reaches the operating point with the inductors and rshunt at 10 GOhm. Gmin stepping
 * failed at every corner and source stepping at slow_cold, and the transient operating point cannot
 * charge the inductors, so gmin stepping is skipped. The result is checked against balance and vcm.
 op

@@ -27,9 +27,14 @@ the same figure as before (36.39 uVrms).
 With the low-offset OTA1 the transient operating point no longer finished within 40 minutes (CI run of
 6170006), and the stepped nulling ops that followed the first one fell back to it. The bench now holds
 each integrator with a 1 MH noiseless inductor across its feedback branch again, as first tried, and
-reaches the operating point by Newton alone: rshunt of 1 GOhm, up to 1000 iterations and no gmin
+reaches the operating point by Newton alone: rshunt of 10 GOhm, up to 1000 iterations and no gmin
 stepping. Gmin stepping failed at every corner and source stepping at slow_cold, and the transient
 operating point can't charge such inductors. Both outputs now sit within a few microvolts of balance,
 so the check was tightened from 150 mV to 20 mV. Each corner takes about 15 s, and the nulling
 currents and their stepped resistors are gone. The inductors leave the first stage its full gain in
 the band, so the figure is no longer inflated below 34 kHz.
+
+Newton's success here depends on small things. With rshunt at 1 GOhm the CI run of 74e3b39 found no
+operating point at slow_cold once the reference was back to its former sizes (the transient fallback
+ended with x1 at -1.06 V). Its deck with 10 GOhm and with 100 MOhm converged at all four corners, and
+the figures moved by less than 0.1 uVrms between the two.
