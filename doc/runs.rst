@@ -217,5 +217,54 @@ Single runs without mismatch so far:
      - -3.61 %
 
 The drift from a 27 C trim on the first cut's integrator was -1.1 % at -20 C and +1.7 % at 85 C, more than
-the +1.0 % that rppd alone gives, and the trim budget in the design note takes it. The 20-sample
-mismatch runs (``make trim-mismatch``) have not been run on this cut and stay in ``signoff/pending``.
+the +1.0 % that rppd alone gives, and the trim budget in the design note takes it.
+
+Trim under mismatch
+~~~~~~~~~~~~~~~~~~~
+
+``signoff run sweeps/trim.toml -j 3`` on commit f75e8fa, 20 mismatch samples a corner. That commit
+simulated integrator1's schematic (the sweeps took the drawn integrator1 only later) and carried the
+reference of the third threshold attempt, which was taken back afterwards
+(``doc/failures/threshold-reference-mirrors.rst``), so the spread below is somewhat narrower than the
+design as built would give. At tt, ``trim_drift`` searched at 27 C and verified the code found at
+-20 C and 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Samples
+     - Codes
+     - RC error after trim, least to greatest
+     - Mean, sigma
+   * - slow_cold
+     - 20
+     - 1 to 3
+     - -1.09 % to +5.10 %
+     - +1.81 %, 1.62 %
+   * - slow_hot
+     - 20
+     - 0 to 2
+     - -1.91 % to +4.27 %
+     - +1.02 %, 1.64 %
+   * - tt, 27 C
+     - 18
+     - 7 and 8
+     - +0.18 % to +3.61 %
+     - +1.62 %, 1.34 %
+   * - tt, -20 C with the 27 C code
+     - 18
+     - 
+     - -0.88 % to +2.55 %
+     - +0.56 %, 1.34 %
+   * - tt, 85 C with the 27 C code
+     - 18
+     - 
+     - +1.82 % to +5.29 %
+     - +3.26 %, 1.34 %
+
+Every sample that ran stays within ±6 %, the worst at +5.29 % (85 C) and +5.10 % (slow_cold). The drift
+from the 27 C trim was -0.99 % to -1.10 % at -20 C and +1.57 % to +1.70 % at 85 C in every sample.
+Two of the 20 tt samples (2 and 10) stopped in their -20 C run with "timestep too small" 55 ns to 58 ns
+into the supply ramp, so their three figures are missing. The runs with integrator1 as drawn and the
+reference as built were not made.

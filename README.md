@@ -33,45 +33,46 @@ integrator reaches the top threshold (3Δ) at the 16th cycle.
 
 ## Results
 
-The figures below come from one CI run (`bash .ci/run` from a clean clone of commit 6170006, with an
-empty HOME, on an 8-core machine), through `signoff`. integrator1 is judged on its extracted netlist in
-its own configuration (`signoff/integrator1.toml`); every other figure is from schematics with junction
-areas and estimated wire loads. The commits after 6170006 change documents and the open rows, cut the
-noise bench's time-out, put the conversion deck back on gear and mend the CPU time that CI prints. The stretch rows are printed and gate nothing.
+The figures below come from one CI run ("run D": `bash .ci/run` from a clean clone of commit 74e3b39,
+with an empty HOME, on an 8-core machine shared with a trim run), through `signoff`. integrator1 is
+simulated as drawn (Magic's extraction with its fingers merged back) in both configurations; every
+other block is a schematic with junction areas and estimated wire loads between blocks. Two benches
+were mended after run D, because it stopped runs that the rows need: comparator_offset (two of 30
+samples stopped with "timestep too small" at reltol 1e-3) and noise (no operating point at slow_cold).
+Their figures in the table come from scratch runs of the mended decks on commit d695cff, as the last
+column says. The stretch rows are printed and gate nothing.
 
 | Row (figure) | Limit | tt | slow_cold | slow_hot | fast_cold | Made by |
 |---|---|---|---|---|---|---|
 | Peak SNDR, model (`model.sndr_db`) | ≥ 68 dB | | | | | not built: the real-number model comes later |
-| Input-referred noise (`noise.vn_uvrms`, .noise estimate) | ≤ 60 µVrms | open | open | open | open | the bench did not finish with this cut's OTA1 (`signoff/pending`) |
-| RC error after trim (`tone.rc_error_pct`) | ±6 % | +0.31 (code 7) | +2.09 (code 2) | +1.26 (code 1) | -0.20 (code 15) | CI run, tone bench |
-| R21 C2 error at that code (`tone.rc2_error_pct`, own row) | ±6 % | **+8.38** | **+10.05** | **+12.24** | **+6.20** | CI run, tone bench (open) |
-| Verify step passes (`tone.trim_pass`, own row) | 1 | 1 | 1 | 1 | 1 | CI run, tone bench |
-| OTA1 DC gain, extracted (`ota1.gain_db`) | ≥ 60 dB | 78.8 | 81.7 | 75.6 | 80.9 | CI run, integrator1 configuration |
-| OTA1 phase margin, extracted (`ota1.pm_deg`) | ≥ 55° | 63.1 | 69.7 | 68.0 | 56.1 | CI run, integrator1 configuration |
-| OTA1 DC gain, schematic, and least of 20 mismatch samples | ≥ 60 dB | 78.8 / 78.3 | 81.7 / 81.5 | 75.6 / 75.1 | 80.9 / 80.3 | CI run |
-| OTA1 phase margin, schematic, and least of 20 mismatch samples | ≥ 55° | 68.0 / 66.6 | 74.7 / 72.5 | 72.8 / 71.8 | 61.3 / 59.5 | CI run |
-| OTA1 input offset, 3σ of 20 samples (`ota1.offset_mv`, own row) | ±1 mV | 0.60 | 0.61 | 0.62 | 0.58 | CI run |
-| OTA1 common-mode loop margin (`ota1.cmfb_pm_deg`) | ≥ 45° | 55.6 | 61.0 | 56.5 | 53.2 | CI run |
-| OTA1 margin in reset (`ota1.reset_pm_deg`, own row) | ≥ 45° | 64.8 | 73.8 | 69.3 | 58.4 | CI run |
-| OTA2 phase margin (`ota2.pm_deg`) | ≥ 55° | 63.8 | 66.7 | 70.8 | 57.5 | CI run |
-| OTA2 common-mode loop margin (`ota2.cmfb_pm_deg`) | ≥ 45° | 54.8 | 56.6 | 54.5 | 50.6 | CI run |
-| OTA2 margin in reset (`ota2.reset_pm_deg`, own row) | ≥ 45° | 59.2 | 64.1 | 66.4 | 52.7 | CI run |
-| Reference loop margin (`reference.pm_deg`) | ≥ 45° | 74.3 | 77.2 | 78.6 | 67.2 | CI run |
-| Comparator decision, 5 mV overdrive (`quantizer.resolve_ns`) | ≤ 7.81 ns | 0.32 | 0.57 | 0.56 | 0.21 | CI run |
-| Comparator trip points, 3σ of 30 samples (`comparator_offset.trip_rise_mv`, `trip_fall_mv`) | ±15 mV | | -8.7 to +10.7 (rise), -9.2 to +10.0 (fall) | | | CI run |
-| Whole top threshold, 3σ of 30 samples (`threshold.top_error_mv`, own row) | ±8 mV | | **-20.0 to +17.8** (σ 6.3 mV) | | | CI run (open) |
-| Integrator headroom, -6 dBFS tone (`tone.headroom_mv`) | ≥ 150 mV | 320 | 279 | 237 | 419 | CI run, tone bench |
-| Tone level, one-bin DFT (`tone.level_dbfs`) | -6.5 to -5.5 dBFS | -5.92 | -5.84 | -5.88 | -5.93 | CI run, tone bench |
+| Input-referred noise (`noise.vn_uvrms`, .noise estimate) | ≤ 60 µVrms | 42.75 | 41.61 | 48.70 | 37.50 | run D; slow_cold from the mended deck (scratch, d695cff) |
+| RC error after trim (`tone.rc_error_pct`) | ±6 % | +1.40 (code 6) | +2.44 (code 1) | +1.67 (code 0) | +2.58 (code 15) | run D, tone bench |
+| R21 C2 error at that code (`tone.rc2_error_pct`, own row) | ±6 % | +5.42 | **+6.52** | **+8.64** | **+6.20** | run D, tone bench (open) |
+| Verify step passes (`tone.trim_pass`, own row) | 1 | 1 | 1 | 1 | 1 | run D, tone bench |
+| OTA1 DC gain, as drawn (`ota1.gain_db`), and least of 20 mismatch samples | ≥ 60 dB | 78.1 / 77.7 | 81.1 / 80.8 | 74.8 / 74.5 | 80.1 / 79.7 | run D |
+| OTA1 phase margin, as drawn (`ota1.pm_deg`), and least of 20 mismatch samples | ≥ 55° | 64.8 / 63.5 | 71.7 / 69.8 | 68.5 / 67.6 | 59.3 / 57.0 | run D |
+| OTA1 input offset, 3σ of 20 samples, as drawn (`ota1.offset_mv`, own row) | ±1 mV | **-1.04 to +0.92** | **-1.06 to +0.95** | **-1.05 to +0.94** | **-1.04 to +0.91** | run D (open) |
+| OTA1 common-mode loop margin (`ota1.cmfb_pm_deg`) | ≥ 45° | 49.3 | 53.8 | 49.9 | 46.7 | run D |
+| OTA1 margin in reset (`ota1.reset_pm_deg`, own row) | ≥ 45° | 58.8 | 68.4 | 62.7 | 53.4 | run D |
+| OTA2 phase margin (`ota2.pm_deg`) | ≥ 55° | 63.8 | 66.7 | 70.8 | 57.5 | run D |
+| OTA2 common-mode loop margin (`ota2.cmfb_pm_deg`) | ≥ 45° | 54.8 | 56.6 | 54.5 | 50.6 | run D |
+| OTA2 margin in reset (`ota2.reset_pm_deg`, own row) | ≥ 45° | 59.2 | 64.1 | 66.4 | 52.7 | run D |
+| Reference loop margin (`reference.pm_deg`) | ≥ 45° | 74.3 | 77.2 | 78.6 | 67.2 | run D |
+| Comparator decision, 5 mV overdrive (`quantizer.resolve_ns`) | ≤ 7.81 ns | 0.32 | 0.57 | 0.56 | 0.21 | run D |
+| Comparator trip points, 3σ of 30 samples (`comparator_offset.trip_rise_mv`, `trip_fall_mv`) | ±15 mV | | -8.7 to +10.8 (rise), -9.2 to +10.1 (fall) | | | mended deck, all 30 samples (scratch, d695cff) |
+| Whole top threshold, 3σ of 30 samples (`threshold.top_error_mv`, own row) | ±8 mV | | **-20.0 to +17.8** (σ 6.3 mV, 29 samples ran) | | | run D (open) |
+| Integrator headroom, -6 dBFS tone (`tone.headroom_mv`) | ≥ 150 mV | 336 | 240 | 245 | 433 | run D, tone bench |
+| Tone level, one-bin DFT (`tone.level_dbfs`) | -6.5 to -5.5 dBFS | -5.88 | -5.80 | -5.80 | -5.93 | run D, tone bench |
 | Tone against the model (`tone.model_error_db`) | ±0.5 dB | | | | | not built: waits for the model |
-| Common-mode start-up (`tone.startup_ns`) | ≤ 400 ns | **1112** | **1550** | **1504** | **916** | CI run, tone bench (open) |
-| SNDR, transistors, -3 dBFS (`conversion.sndr_db`) | ≥ 68 dB | open | | | | the conversion deck stopped at 1.07 us with "timestep too small" under trap; it is back on gear, not yet run |
-| Supply power while converting (`conversion.power_mw`) | ≤ 3.6 mW | open | | | | as above |
+| Common-mode start-up (`tone.startup_ns`) | ≤ 400 ns | 372 | **487** | **488** | 302 | run D, tone bench (open) |
+| SNDR, transistors, -3 dBFS (`conversion.sndr_db`) | ≥ 68 dB | CONV_SNDR | | | | run D, conversion bench at code 6 |
+| Supply power while converting (`conversion.power_mw`) | ≤ 3.6 mW | CONV_POWER | | | | run D, conversion bench |
 | Trim logic bench, reset test, flow (`logic.*`, `flow.*`) | 0 failures, 0 unknowns, no violation, slack ≥ 0 | | | | | not built yet |
 
 integrator1 is drawn as a block of 345 um by 421 um, with C1 in a two-dimensional common-centroid
 array inside a ring of dummy units (`doc/design_note.rst`). Its layout passes drc, lvs and pex in
 `signoff/integrator1.toml`, whose planted layout fault (two trim buses swapped) is caught by lvs. The
-tone bench's search and conversion cost 4.1 s to 4.8 s of CPU a clock cycle. Runs outside CI (crossed corners, -3 dBFS headroom, trim centring and drift) are in
+tone bench's search and conversion cost 4.4 s to 4.8 s of CPU a clock cycle in run D. Runs outside CI (crossed corners, -3 dBFS headroom, trim centring and drift) are in
 `doc/runs.rst`.
 
 ![integrator1 layout](doc/integrator1_layout.png)
