@@ -65,8 +65,8 @@ column says. The stretch rows are printed and gate nothing.
 | Tone level, one-bin DFT (`tone.level_dbfs`) | -6.5 to -5.5 dBFS | -5.88 | -5.80 | -5.80 | -5.93 | run D, tone bench |
 | Tone against the model (`tone.model_error_db`) | ±0.5 dB | | | | | not built: waits for the model |
 | Common-mode start-up (`tone.startup_ns`) | ≤ 400 ns | 372 | **487** | **488** | 302 | run D, tone bench (open) |
-| SNDR, transistors, -3 dBFS (`conversion.sndr_db`) | ≥ 68 dB | CONV_SNDR | | | | run D, conversion bench at code 6 |
-| Supply power while converting (`conversion.power_mw`) | ≤ 3.6 mW | CONV_POWER | | | | run D, conversion bench |
+| SNDR, transistors, -3 dBFS (`conversion.sndr_db`) | ≥ 68 dB | 72.71 | | | | run D, conversion bench at code 6 |
+| Supply power while converting (`conversion.power_mw`) | ≤ 3.6 mW | 2.43 | | | | run D, conversion bench |
 | Trim logic bench, reset test, flow (`logic.*`, `flow.*`) | 0 failures, 0 unknowns, no violation, slack ≥ 0 | | | | | not built yet |
 
 integrator1 is drawn as a block of 345 um by 421 um, with C1 in a two-dimensional common-centroid
