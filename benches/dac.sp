@@ -1,24 +1,31 @@
-DAC testbench: unit current, full scale, leakage, settling, output capacitance and enable
+DAC testbench: unit current, full scale, leakage, settling, output impedance, headroom, enable and bias start-up
 .csparam vdd={vdd}
 .csparam dlevel={dvdd}
+.csparam vhalf={vdd/2}
 .options method=gear reltol=1e-4
 
-* supplies
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
-Vavdd2 avdd2 0 {vdd}
-Vdvdd2 dvdd2 0 {dvdd}
+* supplies, ramped from zero by the start-up transient only
+Vavdd avdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+Vdvdd dvdd 0 dc {dvdd} pwl(0 {dvdd} 1 {dvdd})
+Vavdd2 avdd2 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+Vdvdd2 dvdd2 0 dc {dvdd} pwl(0 {dvdd} 1 {dvdd})
 
-* bias currents from the reference
-Vbsup bsup 0 {vdd}
-Ibias bsup bias 10u
-Ibias2 bsup bias2 10u
+* bias currents from the reference, on a supply of its own
+Vavddr avddr 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+Vvref vrefs 0 dc 0.25 pwl(0 0.25 1 0.25)
+Rvref vrefs vref 100
+Iibias avddr ibias dc 10u pwl(0 10u 1 10u)
+Xref vref ibias iota1 iota2 iq ilad bias bias2 vcm avddr 0 reference
+XMo1 iota1 iota1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMo2 iota2 iota2 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMq iq iq 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMl ilad ilad 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * outputs held at the integrators' virtual ground
-Vop outp 0 {vdd/2} ac 1
-Von outn 0 {vdd/2}
-Vop2 outp2 0 {vdd/2}
-Von2 outn2 0 {vdd/2}
+Vop outp 0 dc {vdd/2} pwl(0 {vdd/2} 1 {vdd/2}) ac 1
+Von outn 0 dc {vdd/2} pwl(0 {vdd/2} 1 {vdd/2})
+Vop2 outp2 0 dc {vdd/2} pwl(0 {vdd/2} 1 {vdd/2})
+Von2 outn2 0 dc {vdd/2} pwl(0 {vdd/2} 1 {vdd/2})
 
 * thermometer inputs from the DAC latches, 200 ohm and 100 ps edges
 Vt0 t0s 0 dc 0 pwl(0 0 2n 0 2.1n {dvdd})
@@ -42,6 +49,7 @@ Ren ens en 200
 * DAC1, and DAC2 on supplies of its own so that idd_ua stays DAC1's
 Xdac outp outn therm6 therm5 therm4 therm3 therm2 therm1 therm0 en bias avdd 0 dvdd 0 dac iu=7.14u
 Xdac2 outp2 outn2 therm6 therm5 therm4 therm3 therm2 therm1 therm0 en bias2 avdd2 0 dvdd2 0 dac iu=2.48u
+
 
 .control
 set noaskquit
@@ -70,10 +78,29 @@ let idd_ua = (-i(vavdd) - i(vdvdd)) * 1e6
 set mid_ua = "$&mid_ua"
 set idd_ua = "$&idd_ua"
 
-* output capacitance at code 4
+* saturation margins at code 4, the smallest over the unit sources, their
+* cascodes and the CM sources of both DACs. A device that is not found
+* leaves its sentinel of -1 mV, which fails.
+let m = vector(8)*0 - 1e-3
+let m[0] = abs(@n.xdac.xu0.xms.nsg13_lv_nmos[vds]) - @n.xdac.xu0.xms.nsg13_lv_nmos[vdss]
+let m[1] = abs(@n.xdac.xu0.xmc.nsg13_lv_nmos[vds]) - @n.xdac.xu0.xmc.nsg13_lv_nmos[vdss]
+let m[2] = abs(@n.xdac.xmcmp.nsg13_lv_pmos[vds]) - @n.xdac.xmcmp.nsg13_lv_pmos[vdss]
+let m[3] = abs(@n.xdac.xmcmn.nsg13_lv_pmos[vds]) - @n.xdac.xmcmn.nsg13_lv_pmos[vdss]
+let m[4] = abs(@n.xdac2.xu0.xms.nsg13_lv_nmos[vds]) - @n.xdac2.xu0.xms.nsg13_lv_nmos[vdss]
+let m[5] = abs(@n.xdac2.xu0.xmc.nsg13_lv_nmos[vds]) - @n.xdac2.xu0.xmc.nsg13_lv_nmos[vdss]
+let m[6] = abs(@n.xdac2.xmcmp.nsg13_lv_pmos[vds]) - @n.xdac2.xmcmp.nsg13_lv_pmos[vdss]
+let m[7] = abs(@n.xdac2.xmcmn.nsg13_lv_pmos[vds]) - @n.xdac2.xmcmn.nsg13_lv_pmos[vdss]
+print m
+let sat_margin_mv = vecmin(m) * 1e3
+set sat_margin_mv = "$&sat_margin_mv"
+
+* output capacitance and resistance at code 4
 ac lin 1 10meg 10meg
 let cout_ff = abs(imag(i(vop))) / (2 * pi * 10e6) * 1e15
 set cout_ff = "$&cout_ff"
+ac lin 1 1k 1k
+let rout_mohm = 1 / abs(real(i(vop))) * 1e-6
+set rout_mohm = "$&rout_mohm"
 
 alter vt4 dc = $&dlevel
 alter vt5 dc = $&dlevel
@@ -104,6 +131,23 @@ alter vt5 dc = 0
 alter vt6 dc = 0
 op
 let off0 = abs(i(vop)) + abs(i(von))
+* bias lines in trim mode, the final levels of the start-up transient
+let f0 = v(bias)
+let f1 = v(xdac.vbn)
+let f2 = v(xdac.vbp)
+let f3 = v(xdac.dump)
+let f4 = v(bias2)
+let f5 = v(xdac2.vbn)
+let f6 = v(xdac2.vbp)
+let f7 = v(xdac2.dump)
+set f0 = "$&f0"
+set f1 = "$&f1"
+set f2 = "$&f2"
+set f3 = "$&f3"
+set f4 = "$&f4"
+set f5 = "$&f5"
+set f6 = "$&f6"
+set f7 = "$&f7"
 let off_na = ((off0 gt $off7) * off0 + (off0 le $off7) * $off7) * 1e9
 set off_na = "$&off_na"
 alter ven dc = $&dlevel
@@ -133,12 +177,44 @@ let iu1 = ($i1 - $i0) / 2
 let iu2 = ($i1b - $i0b) / 2
 let late_off = (time gt 30.05e-9) * (time lt 1030e-9) * (((abs(i(vop)) gt 0.001 * iu1) + (abs(i(von)) gt 0.001 * iu1) + (abs(i(vop2)) gt 0.001 * iu2) + (abs(i(von2)) gt 0.001 * iu2)) gt 0)
 let en_off_ns = (vecmax(late_off * time) - 30.05e-9) * 1e9
+set en_on_ns = "$&en_on_ns"
+set en_off_ns = "$&en_off_ns"
+
+* bias start-up
+* Supplies, vref and ibias ramp from zero over 100 ns as at the top level, with
+* en low and code 0 as in trim mode. settle_bias_ns is the last time any bias
+* line is more than 1 % from its trim-mode operating point.
+alter @vavdd[pwl] = [ 0 0 100n $&vdd ]
+alter @vdvdd[pwl] = [ 0 0 100n $&dlevel ]
+alter @vavdd2[pwl] = [ 0 0 100n $&vdd ]
+alter @vdvdd2[pwl] = [ 0 0 100n $&dlevel ]
+alter @vavddr[pwl] = [ 0 0 100n $&vdd ]
+alter @vvref[pwl] = [ 0 0 100n 0.25 ]
+alter @iibias[pwl] = [ 0 0 100n 10u ]
+alter @vop[pwl] = [ 0 0 100n $&vhalf ]
+alter @von[pwl] = [ 0 0 100n $&vhalf ]
+alter @vop2[pwl] = [ 0 0 100n $&vhalf ]
+alter @von2[pwl] = [ 0 0 100n $&vhalf ]
+alter @ven[pwl] = [ 0 0 1 0 ]
+alter @vt0[pwl] = [ 0 0 1 0 ]
+alter @vt1[pwl] = [ 0 0 1 0 ]
+alter @vt2[pwl] = [ 0 0 1 0 ]
+alter @vt3[pwl] = [ 0 0 1 0 ]
+alter @vt4[pwl] = [ 0 0 1 0 ]
+alter @vt5[pwl] = [ 0 0 1 0 ]
+alter @vt6[pwl] = [ 0 0 1 0 ]
+tran 1n 3u 0 2n
+let late_b = (abs(v(bias) - $f0) gt 0.01 * $f0) + (abs(v(xdac.vbn) - $f1) gt 0.01 * $f1)
+let late_b = late_b + (abs(v(xdac.vbp) - $f2) gt 0.01 * $f2) + (abs(v(xdac.dump) - $f3) gt 0.01 * $f3)
+let late_b = late_b + (abs(v(bias2) - $f4) gt 0.01 * $f4) + (abs(v(xdac2.vbn) - $f5) gt 0.01 * $f5)
+let late_b = late_b + (abs(v(xdac2.vbp) - $f6) gt 0.01 * $f6) + (abs(v(xdac2.dump) - $f7) gt 0.01 * $f7)
+let settle_bias_ns = vecmax((late_b gt 0) * time) * 1e9
 
 let iu_ua = ($i1 - $i0) / 2 * 1e6
 let iu2_ua = ($i1b - $i0b) / 2 * 1e6
 let fs_ua = $i7 * 1e6
 let unit_error_pct = (($i1 - $i0) / ($i7 - $i0) * 7 - 1) * 100
-if (iu_ua < 1) | (iu2_ua < 0.5) | ($settle_ns < 0) | ($settle_ns > 15) | (en_on_ns < 0) | (en_off_ns < 0)
+if (iu_ua < 1) | (iu2_ua < 0.5) | ($settle_ns < 0) | ($settle_ns > 15) | ($en_on_ns < 0) | ($en_off_ns < 0)
   echo "error: a DAC current, the step or the enable edge is missing"
   quit 1
 end
@@ -150,9 +226,16 @@ echo "unit_error_pct = $&unit_error_pct"
 echo "off_na = $off_na"
 echo "settle_ns = $settle_ns"
 echo "cout_ff = $cout_ff"
+echo "rout_mohm = $rout_mohm"
+echo "sat_margin_mv = $sat_margin_mv"
 echo "idd_ua = $idd_ua"
 echo "cm_ua = $cm_ua"
-echo "en_on_ns = $&en_on_ns"
-echo "en_off_ns = $&en_off_ns"
+echo "en_on_ns = $en_on_ns"
+echo "en_off_ns = $en_off_ns"
+echo "settle_bias_ns = $&settle_bias_ns"
+if settle_bias_ns < 0
+  echo "error: the start-up transient is missing"
+  quit 1
+end
 .endc
 .end

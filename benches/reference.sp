@@ -13,17 +13,17 @@ Ibias bsup ibias 10u
 
 Xref vref ibias iota1 iota2 iq ilad idac1 idac2 vcm avdd 0 reference
 
-* loads: each DAC's bias input (Rsh, cascode, source, degeneration)
+* loads: each DAC's bias input (Rsh, diode cascode, diode, degeneration)
 Vmd1 idac1 d1 0
-XRsh1 d1 d1g 0 rppd w=2u l=115u b=0 m=1
-XMdc1 d1g d1 d1d 0 sg13_lv_nmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.7u pd=28.7u
-XMds1 d1d d1g d1s 0 sg13_lv_nmos w=67.2u l=6u ng=7 as=22.8p ad=22.8p ps=135u pd=135u
-XRd1 d1s 0 0 rppd w=3.5u l=350u b=0 m=1
+XRsh1 d1 d1g 0 rppd w=2u l=145u b=0 m=1
+XMdc1 d1g d1 d1d 0 sg13_lv_nmos w=56u l=0.5u ng=2 as=19.04p ad=9.52p ps=58.72u pd=29.36u
+XMds1 d1d d1g d1s 0 sg13_lv_nmos w=134.4u l=8u ng=14 as=22.85p ad=22.85p ps=135.76u pd=135.76u
+XRd1 d1s 0 0 rppd w=5.63u l=366u b=0 m=1
 Vmd2 idac2 d2 0
-XRsh2 d2 d2g 0 rppd w=2u l=115u b=0 m=1
-XMdc2 d2g d2 d2d 0 sg13_lv_nmos w=14u l=0.5u ng=7 as=4.76p ad=4.76p ps=28.7u pd=28.7u
-XMds2 d2d d2g d2s 0 sg13_lv_nmos w=67.2u l=6u ng=7 as=22.8p ad=22.8p ps=135u pd=135u
-XRd2 d2s 0 0 rppd w=3.5u l=350u b=0 m=1
+XRsh2 d2 d2g 0 rppd w=2u l=145u b=0 m=1
+XMdc2 d2g d2 d2d 0 sg13_lv_nmos w=80.65u l=0.5u ng=2 as=27.42p ad=13.71p ps=83.37u pd=41.69u
+XMds2 d2d d2g d2s 0 sg13_lv_nmos w=115.2u l=8u ng=12 as=19.58p ad=19.58p ps=116.56u pd=116.56u
+XRd2 d2s 0 0 rppd w=5.63u l=366u b=0 m=1
 
 * loads: NMOS diodes of the integrators and the quantizer, ladder into 0.45 V
 Vmo1 iota1 o1 0
