@@ -50,7 +50,6 @@ Ren ens en 200
 Xdac outp outn therm6 therm5 therm4 therm3 therm2 therm1 therm0 en bias avdd 0 dvdd 0 dac iu=7.14u
 Xdac2 outp2 outn2 therm6 therm5 therm4 therm3 therm2 therm1 therm0 en bias2 avdd2 0 dvdd2 0 dac iu=2.48u
 
-
 .control
 set noaskquit
 
@@ -90,7 +89,6 @@ let m[4] = abs(@n.xdac2.xu0.xms.nsg13_lv_nmos[vds]) - @n.xdac2.xu0.xms.nsg13_lv_
 let m[5] = abs(@n.xdac2.xu0.xmc.nsg13_lv_nmos[vds]) - @n.xdac2.xu0.xmc.nsg13_lv_nmos[vdss]
 let m[6] = abs(@n.xdac2.xmcmp.nsg13_lv_pmos[vds]) - @n.xdac2.xmcmp.nsg13_lv_pmos[vdss]
 let m[7] = abs(@n.xdac2.xmcmn.nsg13_lv_pmos[vds]) - @n.xdac2.xmcmn.nsg13_lv_pmos[vdss]
-print m
 let sat_margin_mv = vecmin(m) * 1e3
 set sat_margin_mv = "$&sat_margin_mv"
 

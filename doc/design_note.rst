@@ -100,11 +100,39 @@ floating array node stopped every operating point.
 DACs and quantizer
 ------------------
 
-The DACs are the first cut's: rppd-degenerated NMOS units with PMOS common-mode sources, all of which
-keep running while the DAC is off and dump their current into a node at avdd/2. A cascoded version met
-its own bench, but its bias lines, which carry some 20000 um2 of gate, settle over 1.2 us to 2.1 us
-after power-up, and while they do DAC1 leaks into integrator 1 and moves the search. It is described in
-``doc/failures/dac-bias-slow-start.rst``.
+Each DAC unit is an rppd-degenerated NMOS source under an NMOS cascode, steered by a pair of switches
+in triode. The common-mode sources are degenerated PMOS devices without a cascode. Every source keeps
+running while the DAC is off, and its current then goes to a dump node at avdd/2, so enabling the DAC
+is only a switch change of 2 ns to 5 ns.
+
+Headroom sets the sizes. With the outputs at vcm, 0.54 V at 1.08 V, a unit has to fit its degeneration,
+the vdss of the source and of the cascode, and the switch drop. PSP gives each device about 0.13 V of
+vdss at slow_hot even in weak inversion, so the degeneration drops 0.17 V where the first cut dropped
+0.28 V, and the source fingers are 9.6 um by 8 um instead of 4.8 um by 16 um at the same area. The
+DAC's bias input is the cascode gate line. The reference's 10 uA flows through Rsh into a cascoded
+diode, so the line sits about 0.19 V above the unit gates and follows them over process and
+temperature. The sources keep at least 28 mV above their vdss (slow_hot) and the cascodes at least
+18 mV (fast_hot_low). The diode and the PMOS bias copy have cascodes of their own, so they copy the
+units at the units' drain voltage.
+
+A unit's output resistance went from 3.1 MOhm to 32 MOhm at tt. An output's resistance, 0.8 MOhm at
+code 4, is now set by its CM source, which does not change with the code.
+
+The smaller degeneration has two costs. The Vt mismatch of a source reaches its current as dVt over
+the degeneration voltage, so at the same gate area the unit error grew from a sigma of about 0.05 %
+to 0.081 % (20 samples at tt). The noise bench rose by about 3 uVrms at every corner, to 51.7 uVrms
+at slow_hot. The bias lines settle 1.7 us to 2.5 us after the supply ramp, sooner than the first cut's
+but well after the trim search starts at 600 ns (``doc/failures/dac-bias-start-up.rst``). The DAC is off during the search,
+so this does not reach integrator 1. In the tone run at tt, integrator 2's differential peak rose from
+0.524 V to 0.568 V and the headroom fell from 336 mV to 314 mV, and the run took 2.91 s of CPU a cycle
+against 2.74 s with the first cut's DAC (both runs on one machine at the same time). One run per
+design does not tell whether the larger peak is the DAC's or the loop's own spread.
+
+The figures above come from ``signoff sim signoff/luzdeltasigma.toml BENCH --corner X`` for the dac,
+noise and tone benches on the netlist of commit 961536c, the first cut's from the same tone bench with
+the netlist of commit 5d124a7, and the unit error from a scratch configuration that asks 20 mismatch
+samples of the dac bench's ``unit_error_pct``. The output resistances come from a scratch AC run of each
+DAC fed by the reference at code 0 and code 7.
 
 The quantizer subtracts each threshold in a current-biased resistor string on each input, so every
 comparator trips at zero differential with its inputs at vcm. In trim mode the input switch puts
