@@ -76,9 +76,11 @@ XMpb4 pb4d vpb pb4s avdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.7u
 XMcb4 ilad vcasp pb4d avdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 
 * vcm divider
-XRv1 avdd vcm avss rppd w=0.5u l=192.3u b=0 m=1
-XRv2 vcm avss avss rppd w=0.5u l=192.3u b=0 m=1
-* split to both rails so vcm follows avdd/2 through the supply ramp
-XCv1 vcm avss cap_cmim w=25.8u l=25.8u
-XCv2 avdd vcm cap_cmim w=25.8u l=25.8u
+* 25 kOhm each, so that the gates on vcm, which the OTAs' tails kick during
+* power-up, pull it less than 10 mV off
+XRv1 avdd vcm avss rppd w=0.5u l=48.08u b=0 m=1
+XRv2 vcm avss avss rppd w=0.5u l=48.08u b=0 m=1
+* 4 pF split to both rails, so vcm follows avdd/2 through the supply ramp
+XCv1 vcm avss cap_cmim w=51.6u l=51.6u
+XCv2 avdd vcm cap_cmim w=51.6u l=51.6u
 .ends reference
