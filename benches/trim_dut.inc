@@ -22,12 +22,18 @@ rota2 iota2 0 50k
 rdac2 idac2 0 50k
 
 * loads of the idle blocks: R21 into integrator 2's virtual ground held at vcm, and integrator 2's
-* output held at vcm by its reset
+* output held near vcm by its reset
 evcm vcm_copy 0 vcm 0 1
 rload_p x1p vcm_copy 13k
 rload_n x1n vcm_copy 13k
-rx2p x2p vcm_copy 1k
-rx2n x2n vcm_copy 1k
+
+* x2 held 5 mV apart, as integrator 2's own offset leaves it in reset. With both sides on one node
+* the middle comparator saw exactly 0 V until the release, went metastable at every clock, and at
+* slow_fastrc its latch stopped the solver (timestep too small at 460 ns).
+vx2p x2p_held vcm_copy 2.5m
+vx2n x2n_held vcm_copy -2.5m
+rx2p x2p x2p_held 1k
+rx2n x2n x2n_held 1k
 
 * estimated wire loads of the top level
 cw_vg1p vg1p 0 20f
