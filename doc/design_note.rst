@@ -101,12 +101,12 @@ OTA2's finite gain-bandwidth lengthens integrator 2's time constant by 1/wu, its
 frequency in radians. To ramp at a slope S the amplifier needs S/wu across its inputs, which the virtual
 ground takes from the drive across R21. This is 0.71 ns of the nominal 6.5 ns at tt, 0.52 ns at
 fast_cold and 0.99 ns at slow_hot, so the tone bench's R21 C2 reads 8 % to 16 % above the product of
-the passives, and the loop's w21 is about 2.16 rather than 2.4 at tt. R21 and C2 themselves are within 0.03 % of nominal
-(``doc/failures/r21-centring.rst``).
+the passives, and the loop's w21 is about 2.16 rather than 2.4 at tt. R21 and C2 themselves are within
+0.03 % of nominal (failure note "Second integrator's time constant off centre").
 
 Rc is 9.1 kOhm and the common-mode error pair 1.5 um wide, because with fast passives (bcs) Rc Cc is
-19 % short and the common-mode margin fell to 44.4 deg at slow_fastrc
-(``doc/failures/ota-common-mode-margin.rst``).
+19 % below typical and the common-mode margin fell to 44.4 deg at slow_fastrc (failure note "OTA1
+common-mode loop margin", section "OTA2 at slow_fastrc").
 
 DACs and quantizer
 ------------------

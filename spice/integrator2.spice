@@ -57,7 +57,7 @@ XM14 outn ibias avss avss sg13_lv_nmos w=140u l=1u ng=35 as=47.6p ad=47.6p ps=28
 * Miller compensation
 * Rc is near 9.1 kOhm, far above 1/gm of the output stage. The zero it
 * places near crossover buys the phase margin at fast_cold and the
-* common-mode margin with fast passives, where Rc Cc is 19 % short. At
+* common-mode margin with fast passives, where Rc Cc is 19 % low. At
 * 10.4 kOhm the differential margin fell to 54.7 deg at slow_cold_high.
 XRc1 outp zp avss rppd w=2u l=70u b=0 m=1
 XRc2 outn zn avss rppd w=2u l=70u b=0 m=1

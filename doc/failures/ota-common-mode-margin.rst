@@ -22,9 +22,9 @@ OTA2 at slow_fastrc
 The crossed corners (``make crossed`` on commit 01b8496) left OTA2's common-mode margin at 44.4 deg at
 slow_fastrc (ss, bcs passives, 1.08 V, -20 C), code 15. slow_cold differs from it only in the passives
 (wcs) and gave 56.6 deg, so we scaled single groups of passives at slow_fastrc in scratch copies of the
-ota2 deck. Rc and Cc together at their wcs size gave 55.7 deg, while Cslow alone (44.6 deg) and the sense
-network alone (44.8 deg) did nothing. With bcs passives Rc Cc is 19 % short, and the Miller zero that
-holds the common-mode phase near crossover moves up with it.
+ota2 deck. Rc and Cc together at their wcs size gave 55.7 deg, while Cslow alone (44.6 deg) and the
+sense network alone (44.8 deg) did nothing. With bcs passives Rc Cc is 19 % below typical, and the
+Miller zero that holds the common-mode phase near crossover moves up with it.
 
 What was tried, at slow_fastrc and code 15 unless the row names another corner (scratch decks on
 commit 5d124a7, and the ota2 bench's worst code where it names one):
