@@ -104,10 +104,6 @@ fast_cold and 0.99 ns at slow_hot, so the tone bench's R21 C2 reads 8 % to 16 % 
 the passives, and the loop's w21 is about 2.16 rather than 2.4 at tt. R21 and C2 themselves are within
 0.03 % of nominal (failure note "Second integrator's time constant off centre").
 
-Rc is 9.1 kOhm and the common-mode error pair 1.5 um wide, because with fast passives (bcs) Rc Cc is
-19 % below typical and the common-mode margin fell to 44.4 deg at slow_fastrc (failure note "OTA1
-common-mode loop margin", section "OTA2 at slow_fastrc").
-
 DACs and quantizer
 ------------------
 

@@ -38,28 +38,39 @@ Rc 70 um long (9.1 kOhm)                          47.1 deg     pm 63.9 deg at sl
 Rc 70 um, error pair 0.6 um wide                  39.4 deg
 Rc 70 um, error amplifier diodes 1.5 times wider  44.7 deg
 Rc 70 um, slow integrator pair 8 um long          46.4 deg
-Rc 70 um, error pair 1.5 um wide                  51.8 deg     pm 63.7 deg
+Rc 70 um, error pair 1.5 um wide                  51.8 deg     taken back, see below
 ================================================  ===========  =============================
 
 A lower common-mode gain costs margin here, because the loop's phase still rises from the slow
 integrator's doublet near 1 MHz up to about 50 MHz. Up to 70 um the longer Rc also raises the
 differential margin at every corner, but at 80 um it fell to 54.7 deg at slow_cold_high.
 
-Fix: Rc is 70 um long and the error pair 1.5 um wide. ``signoff sim sweeps/crossed.toml ota2`` and
-``signoff sim signoff/luzdeltasigma.toml ota2`` on the commit that brings this note:
+Both fixes that met the row were taken back, because each stopped the tone bench with "timestep too
+small" during start-up, where it had run before:
 
-==============  ========  ===========  =========  =========
-Corner          pm        common mode  reset pm   GBW
-==============  ========  ===========  =========  =========
-tt              65.1      60.7         61.5       225 MHz
-slow_cold       66.7      63.6         65.2       214 MHz
-slow_hot        72.2      62.4         68.7       162.5 MHz
-fast_cold       58.7      55.4         54.9       307 MHz
-slow_fastrc     63.7      51.8         60.4       254 MHz
-fast_slowrc     67.6      67.1         64.2       193 MHz
-slow_cold_high  63.8      68.1         62.3       239 MHz
-fast_hot_low    66.0      52.9         59.6       211 MHz
-==============  ========  ===========  =========  =========
+=============================  =======================================  ==================================
+OTA2                           ota2 bench, eight corners                tone bench
+=============================  =======================================  ==================================
+Rc 70 um, error pair 1.5 um    every row met, common mode 51.8 deg at   stopped at 147 ns at slow_cold;
+                               slow_fastrc, GBW 0.3 % to 1.4 % higher   tt, slow_hot and fast_cold ran
+Rc 70 um                       every row met, common mode 47.1 deg at   stopped at 83.8 ns at tt
+                               slow_fastrc, GBW 0.2 % to 0.5 % higher
+=============================  =======================================  ==================================
 
-The gain-bandwidth is 0.3 % to 1.4 % above its former value at every corner (223 MHz, 212 MHz,
-160 MHz and 306 MHz at the four signoff corners before).
+The ota2 figures come from ``signoff sim sweeps/crossed.toml ota2`` and ``signoff sim
+signoff/luzdeltasigma.toml ota2`` with each netlist, the tone runs from ``signoff sim
+signoff/luzdeltasigma.toml tone`` (the first on commit 07bbc30, the second with the same tree and
+Rc alone). The tone runs that got through matched run D closely: at tt code 6, ``rc2_error_pct``
++5.40 %, headroom 336 mV, start-up 372 ns, and at slow_hot and fast_cold the same codes, headroom
+244 mV and 433 mV.
+
+Cause of both stops: at a rising clock edge in the start-up, before the reference and integrator 2's
+common mode have settled, all seven comparators were regenerating from near balance at once. At tt the
+supply was still ramping (1.0 V at 83.7 ns) and x2 was 2 mV apart. At slow_cold integrator 2, still in
+reset, sat at 0.97 V on both outputs, out of the quantizer's input range. Up to the stop the waveforms
+were those of the former OTA2 within 35 mV, and with the former OTA2 the same edge resolved the other
+way and the run went on. The wider pair's run also went through 700 ns with the sparse solver in
+place of KLU, and Rc alone through 700 ns at slow_cold. So the stop follows the solver's path through
+seven half-balanced latches, and any change to OTA2 can move it. OTA2's margin at slow_fastrc stays
+open until the tone bench's start-up no longer clocks the comparators on such inputs, or one of these
+netlists is shown to run through at all four corners.
