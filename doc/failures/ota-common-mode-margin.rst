@@ -67,9 +67,9 @@ Rc alone). The tone runs that got through matched run D closely: at tt code 6, `
 Cause of both stops: at a rising clock edge in the start-up, before the reference and integrator 2's
 common mode have settled, all seven comparators were regenerating from near balance at once. At tt the
 supply was still ramping (1.0 V at 83.7 ns) and x2 was 2 mV apart. At slow_cold integrator 2, still in
-reset, sat at 0.97 V on both outputs, out of the quantizer's input range. Up to the stop the waveforms
-were those of the former OTA2 within 35 mV, and with the former OTA2 the same edge resolved the other
-way and the run went on. The wider pair's run also went through 700 ns with the sparse solver in
+reset, sat at 0.97 V on both outputs, out of the quantizer's input range. There, up to the stop, the
+waveforms were those of the former OTA2 within 35 mV, and with the former OTA2 the same edge resolved
+the other way and the run went on. The wider pair's run also went through 700 ns with the sparse solver in
 place of KLU, and Rc alone through 700 ns at slow_cold. So the stop follows the solver's path through
 seven half-balanced latches, and any change to OTA2 can move it. OTA2's margin at slow_fastrc stays
 open until the tone bench's start-up no longer clocks the comparators on such inputs, or one of these
