@@ -9,7 +9,7 @@ Integrator 1
 ------------
 
 OTA1 is a folded-cascode first stage with a class-A output and Miller compensation. Its offset sets a
-line of the trim budget, so every device that can add one is long: the input pair (400u/1.3u), the
+line of the trim budget, so every device that can add one is long: the input pair (500u/1.6u), the
 fold sources (2 um) and the sinks (6 um). The fast common-mode loop drives the input pair's tail instead
 of a part of the fold sources, which takes its mismatch out of the differential path, and a slow loop
 trims the fold current. The fixed fold sources carry less than the sinks, so with the pair off the first
@@ -180,8 +180,9 @@ the whole range, and tt sits between them. A part beyond either end keeps the en
 grows by 3 % a code. The comparator's own locked rows allow 15 mV, which would overrun
 the budget, so the tighter project row on the whole threshold is what holds it.
 
-Where the budget stands: OTA1's offset is inside its line (3 sigma of 0.58 mV to 0.62 mV in CI's
-20-sample runs), but the whole top threshold spreads from -11.0 mV to +8.8 mV at 3 sigma at slow_cold
+Where the budget stands: OTA1's offset is inside its line (sigma about 0.25 mV at slow_cold, so
+3 sigma near 0.74 mV, and 0.58 mV to 0.62 mV in 20-sample runs of the drawn block), but the whole
+top threshold spreads from -11.0 mV to +8.8 mV at 3 sigma at slow_cold
 (sigma 3.3 mV, scratch run) with a reference that was tried and taken back, still over its 8 mV.
 With the reference as built the CI run of 6170006 gave -20.0 mV to +17.8 mV (sigma 6.3 mV), and the sum
 reaches about 8.3 %. The comparator alone takes 6.6 mV at 3 sigma, so the ladder's mirrors and the

@@ -23,10 +23,10 @@ XMb6 vbnc vbnc avss avss sg13_lv_nmos w=0.5u l=0.9u ng=1 as=0.17p ad=0.17p ps=1.
 XMb8 vbn vbn avss avss sg13_lv_nmos w=54u l=6u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
 
 * input pair and tail
-* 520 um2 each for 1 mV offset at 3 sigma and for flicker noise, gm/ID near 22
+* 800 um2 each, for 0.74 mV offset at 3 sigma and for flicker noise, gm/ID near 22
 * Drawn interdigitated in one diffusion, so each source strip is shared with a neighbour finger.
-XM1 foldn inp tail avss sg13_lv_nmos w=400u l=1.3u ng=40 as=76p ad=76p ps=415.2u pd=415.2u
-XM2 foldp inn tail avss sg13_lv_nmos w=400u l=1.3u ng=40 as=76p ad=76p ps=415.2u pd=415.2u
+XM1 foldn inp tail avss sg13_lv_nmos w=500u l=1.6u ng=50 as=95p ad=95p ps=519u pd=519u
+XM2 foldp inn tail avss sg13_lv_nmos w=500u l=1.6u ng=50 as=95p ad=95p ps=519u pd=519u
 * fixed part of the tail, 70 uA, the common-mode loop adds about 140 uA through M0c
 XM0 tail ibias avss avss sg13_lv_nmos w=56u l=1u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u
 * tail bypass to the fold, a tenth of the pair's W/L
@@ -79,8 +79,9 @@ XCc2 o1p zn cap_cmim w=44.668u l=44.668u
 * about 100 kOhm, light next to the output load
 XRs1 senp cmsense avss rppd w=0.5u l=192.038u b=0 m=1
 XRs2 senn cmsense avss rppd w=0.5u l=192.038u b=0 m=1
-XCs1 senp cmsense cap_cmim w=14.089u l=14.089u
-XCs2 senn cmsense cap_cmim w=14.089u l=14.089u
+* 0.43 pF, a zero near 3.7 MHz that keeps the common-mode margin with the larger input pair
+XCs1 senp cmsense cap_cmim w=17u l=17u
+XCs2 senn cmsense cap_cmim w=17u l=17u
 
 * fast common-mode error amplifier
 * It acts on the tail, which both halves share, so its own mismatch gives no
