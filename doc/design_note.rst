@@ -14,8 +14,9 @@ fold sources (2 um) and the sinks (6 um). The fast common-mode loop drives the i
 of a part of the fold sources, which takes its mismatch out of the differential path, and a slow loop
 trims the fold current. The fixed fold sources carry less than the sinks, so with the pair off the first
 stage pulls its outputs down and the integrator cannot lock at a rail in reset. The price is a slow
-start-up: the first cut reached vcm only 0.9 us to 1.5 us after power-up. Cslow now goes to avss and the
-slow tail is 7.5 uA, so the schematic settles within 300 ns and the benches release rst_n at 600 ns.
+start-up: the first cut reached vcm only 0.9 us to 1.5 us after power-up. Cslow (3.4 pF) now goes to
+avss and the slow tail is 5.9 uA, so the drawn block settles within 240 ns of the supply ramp and the
+benches release rst_n at 600 ns.
 
 C1 is 200 units of one MIM per side at the nominal value (152 fixed, 3 for the half step, 6, 12, 24 and
 48 for the bits), and R1 is four rppd segments per side. The reset switch closes through a 1.6 kOhm

@@ -79,9 +79,9 @@ XCc2 o1p zn cap_cmim w=44.668u l=44.668u
 * about 100 kOhm, light next to the output load
 XRs1 senp cmsense avss rppd w=0.5u l=192.038u b=0 m=1
 XRs2 senn cmsense avss rppd w=0.5u l=192.038u b=0 m=1
-* 0.43 pF, a zero near 3.7 MHz that keeps the common-mode margin with the larger input pair
-XCs1 senp cmsense cap_cmim w=17u l=17u
-XCs2 senn cmsense cap_cmim w=17u l=17u
+* 0.6 pF, so the lag of the sense network lies well below the common-mode crossover
+XCs1 senp cmsense cap_cmim w=20u l=20u
+XCs2 senn cmsense cap_cmim w=20u l=20u
 
 * fast common-mode error amplifier
 * It acts on the tail, which both halves share, so its own mismatch gives no
@@ -102,19 +102,20 @@ XM0c tail cmn avss avss sg13_lv_nmos w=28u l=0.5u ng=7 as=5.92p ad=5.92p ps=34.9
 * Integrates the remaining common-mode error on Cslow and the M3s and M4s gates and sets the
 * fold current through M3s and M4s. It crosses the fast loop a few MHz below that loop's own
 * crossover.
-* 7.5 uA, so the loop settles within 250 ns of power-up
-XMs0 cmstail ibias avss avss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* 5.9 uA, slow enough for 45 deg of common-mode margin at ff, 1.08 V and 85 C
+XMs0 cmstail ibias avss avss sg13_lv_nmos w=4.7u l=1u ng=1 as=1.6p ad=1.6p ps=10.08u pd=10.08u
 * long for offset, this pair sets the DC common mode
 XMs1 cmslow cmsense cmstail avss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMs2 cmsref vcm cmstail avss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * mirror load for gain
 XMs3 cmslow cmsref avdd avdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMs4 cmsref cmsref avdd avdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 4 pF to avss
-* Against the gate capacitance of M3s and M4s to avdd it brings cmslow up the supply ramp to just
-* below its rest value, so the fold sources start on and the loop only has to trim it. With 2 pF
-* cmslow ended 75 mV high, and the slow loop overshot it from one rail to the other.
-XCslow cmslow avss cap_cmim w=51.6u l=51.6u
+* 3.4 pF to avss
+* Against the gate capacitance of M3s and M4s to avdd it brings cmslow up the supply ramp to close
+* to its rest value, so the fold sources start on and the loop only has to trim it. With 4 pF
+* cmslow ended 60 mV low at tt and start-up took up to 100 ns longer. With 2 pF it ended 75 mV
+* high at slow_cold, and the slow loop overshot it from one rail to the other.
+XCslow cmslow avss cap_cmim w=47.6u l=47.6u
 * start-up clamps, off in operation (o1 sits within 30 mV of cmslow)
 * With the outputs at the upper rail o1 falls to avss, and they pull cmslow down until the fold
 * sources balance. They also remove the state in which the slow pair's tail rises with its input

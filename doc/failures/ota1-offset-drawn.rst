@@ -69,25 +69,24 @@ Fix
 
 The pair is now 500u/1.6u (800 um2 a side, the same W/L, so the same gm/ID and tail current). On 40
 copies at slow_cold it brings sigma from 0.289 mV to 0.247 mV (scratch runs, seeds 11 to 14, 160
-samples).
-A 600u/1.3u pair gave the same sigma, but its higher gm cost 3 deg of differential margin and left
-fast_cold at 54.4 deg. The larger gate capacitance on the tail took about 2 deg from the common-mode
-loop (44.3 deg at fast_cold), so the sense capacitors grew from 0.30 pF to 0.43 pF each (17 um
-square), which moves the lag of the sense network further below the loop's crossover.
+samples), so the true 3 sigma is about 0.74 mV. A 600u/1.3u pair gave the same sigma, but its higher
+gm cost 3 deg of differential margin and left fast_cold at 54.4 deg. The larger gate capacitance on
+the tail took about 2 deg from the common-mode loop, which the changes in
+``ota1-crossed-cm-margin.rst`` win back.
 
 The drawn integrator1 then gives, 20 samples a corner (``signoff sim signoff/luzdeltasigma.toml ota1
 --corner CORNER`` on the commit that carries this note):
 
-=========  ==================  =========  =======  ========  ======  ==========
-corner     offset at 3 sigma   pm deg     pm deg   reset pm  cmfb    startup ns
-           mV                  nominal    worst    deg       deg
-                                          sample
-=========  ==================  =========  =======  ========  ======  ==========
-tt         -0.60 to +0.44      62.2       61.3     54.5      49.0    233
-slow_cold  -0.58 to +0.44      68.3       67.3     64.0      53.7    174
-slow_hot   -0.62 to +0.46      65.3       64.8     57.9      50.0    185
-fast_cold  -0.59 to +0.42      57.5       56.2     49.9      46.1    234
-=========  ==================  =========  =======  ========  ======  ==========
+=========  ==================  =======  =======  ========  ======  ==========
+corner     offset at 3 sigma   pm deg   pm deg   reset pm  cmfb    startup ns
+           mV                  nominal  worst    deg       deg     nominal
+                                        sample
+=========  ==================  =======  =======  ========  ======  ==========
+tt         -0.60 to +0.44      61.6     60.8     53.7      51.2    162
+slow_cold  -0.58 to +0.44      67.5     66.6     63.2      56.2    177
+slow_hot   -0.62 to +0.46      64.6     64.0     57.0      52.6    223
+fast_cold  -0.59 to +0.42      57.5     56.1     49.4      47.8    237
+=========  ==================  =======  =======  ========  ======  ==========
 
-Gain stays above 74.8 dB in every sample. Note that the true 3 sigma is still about 0.74 mV, so
-another seed set can read up to about 0.9 mV.
+Gain stays above 74.8 dB in every sample. Note that another seed set, or a netlist with its devices in
+another order, can read up to about 0.9 mV, because the true 3 sigma is about 0.74 mV.
