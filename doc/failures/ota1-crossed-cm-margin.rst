@@ -49,8 +49,7 @@ Fix
 
 The sense capacitors are 0.6 pF (20 um square), the slow tail 5.9 uA and Cslow 3.4 pF, all to avss.
 The smaller Cslow brings cmslow up the ramp to near its rest value, and the slower tail keeps the
-slow loop's crossover where the 4 pF and 6.25 uA put it. On the drawn block (commit that carries this
-note):
+slow loop's crossover where the 4 pF and 6.25 uA put it. On the drawn block (commit 998948e):
 
 =============  =========  ==========
 corner         cmfb deg   startup ns

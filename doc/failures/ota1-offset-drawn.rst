@@ -75,7 +75,7 @@ the tail took about 2 deg from the common-mode loop, which the changes in
 ``ota1-crossed-cm-margin.rst`` win back.
 
 The drawn integrator1 then gives, 20 samples a corner (``signoff sim signoff/luzdeltasigma.toml ota1
---corner CORNER`` on the commit that carries this note):
+--corner CORNER`` on commit 998948e):
 
 =========  ==================  =======  =======  ========  ======  ==========
 corner     offset at 3 sigma   pm deg   pm deg   reset pm  cmfb    startup ns
