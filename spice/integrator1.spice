@@ -5,11 +5,13 @@
 * bias
 * reference diode, 10 uA at gm/ID near 17
 XMb0 ibias ibias avss avss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* 10 uA legs
-XMb1 vbp ibias avss avss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* 30 uA, so that vbp, on about 3.5 pF of fold source gates, falls within 50 ns of
+* ibias arriving from the reference
+XMb1 vbp ibias avss avss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+* 10 uA
 XMb2 vbpc ibias avss avss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * same density as the fixed fold sources
-XMb3 vbp vbp avdd avdd sg13_lv_pmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+XMb3 vbp vbp avdd avdd sg13_lv_pmos w=54u l=2u ng=6 as=12.96p ad=10.26p ps=74.88u pd=56.28u
 XMb5 vbnc vbp avdd avdd sg13_lv_pmos w=18u l=2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
 * 30 uA, so that vbn reaches its value within the supply ramp
 * vbn drives about 8 pF of fold sink gates. At 10 uA it settled 300 ns after the ramp, and the
@@ -29,13 +31,14 @@ XM1 foldn inp tail avss sg13_lv_nmos w=400u l=1.3u ng=40 as=76p ad=76p ps=415.2u
 XM2 foldp inn tail avss sg13_lv_nmos w=400u l=1.3u ng=40 as=76p ad=76p ps=415.2u pd=415.2u
 * fixed part of the tail, 70 uA, the common-mode loop adds about 140 uA through M0c
 XM0 tail ibias avss avss sg13_lv_nmos w=56u l=1u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u
-* tail bypass to the fold, a tenth of the pair's W/L
+* tail bypass to the fold, a fifth of the pair's W/L
 * In reset the integrator is a follower, so a low output common mode also turns the input pair
 * off. The bypass then carries the tail into the fold, and the fast loop keeps acting on the
 * outputs instead of leaving them latched low. It sees no differential signal, and its mismatch
-* is small next to the pair's.
-XMxn foldn vcm tail avss sg13_lv_nmos w=40u l=1.3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMxp foldp vcm tail avss sg13_lv_nmos w=40u l=1.3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* is small next to the pair's. At a tenth, at slow_cold it left the tail sources in triode, and
+* the outputs sat at avss for 150 ns of the power-up.
+XMxn foldn vcm tail avss sg13_lv_nmos w=80u l=1.3u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+XMxp foldp vcm tail avss sg13_lv_nmos w=80u l=1.3u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
 
 * fold sources
 * The fixed sources carry less than the sinks, so with the input pair off the first stage pulls
