@@ -18,6 +18,15 @@ start-up: the first cut reached vcm only 0.9 us to 1.5 us after power-up. Cslow 
 avss and the slow tail is 5.9 uA, so the drawn block settles within 240 ns of the supply ramp and the
 benches release rst_n at 600 ns.
 
+At the top level the bias arrives from the reference, and the output stage's sinks, which mirror ibias
+directly, turn on before the fold sinks, which wait for vbp and vbn. The outputs then fall to avss, and
+because integrator 1 is a follower in reset the input pair goes off with them. The tail bypass (two
+80u/1.3u devices with their gates on vcm) carries the tail current into the fold in that state, and the
+vbp leg runs at 30 uA so that the fold sinks follow ibias within about 50 ns. With the bypass at half that
+size the outputs sat at avss for 150 ns of the power-up at slow_cold (failure note "Integrator 1 latched
+at avss during power-up"). The vcm divider in the reference runs at 25 kOhm a side for the same reason,
+because the gates on vcm pulled it 50 mV off during that swing.
+
 C1 is 200 units of one MIM per side at the nominal value (152 fixed, 3 for the half step, 6, 12, 24 and
 48 for the bits), and R1 is four rppd segments per side. The reset switch closes through a 1.6 kOhm
 resistor, because a bare switch left OTA1 with 30 to 35 deg in the reset network at fast_cold.
@@ -105,6 +114,10 @@ fast_cold and 0.99 ns at slow_hot, so the tone bench's R21 C2 reads 8 % to 16 % 
 the passives, and the loop's w21 is about 2.16 rather than 2.4 at tt. R21 and C2 themselves are within
 0.03 % of nominal (failure note "Second integrator's time constant off centre").
 
+OTA2's slow common-mode pair is 1u/4u. At 0.5 um it needed 0.50 V of gate drive at slow_hot, its tail
+source was left with 38 mV, and the common mode sat 6.2 mV above vcm, which the start-up row counted as
+unsettled. Twice that width took the common-mode margin at slow_fastrc to 41.7 deg.
+
 DACs and quantizer
 ------------------
 
@@ -130,11 +143,11 @@ The smaller degeneration has two costs. The Vt mismatch of a source reaches its 
 the degeneration voltage, so at the same gate area the unit error grew from a sigma of about 0.05 %
 to 0.081 % (20 samples at tt). The noise bench rose by about 3 uVrms at every corner, to 51.7 uVrms
 at slow_hot. The bias lines settle 1.7 us to 2.5 us after the supply ramp, sooner than the first cut's
-but well after the trim search starts at 600 ns (``doc/failures/dac-bias-start-up.rst``). The DAC is off during the search,
-so this does not reach integrator 1. In the tone run at tt, integrator 2's differential peak rose from
+but well after the trim search starts at 600 ns (failure note "DAC bias lines settle after the trim
+search starts"). The DAC is off during the search, so this does not reach integrator 1. In the tone run at tt, integrator 2's differential peak rose from
 0.524 V to 0.568 V and the headroom fell from 336 mV to 314 mV, and the run took 2.91 s of CPU a cycle
-against 2.74 s with the first cut's DAC (both runs on one machine at the same time). One run per
-design does not tell whether the larger peak is the DAC's or the loop's own spread.
+against 2.74 s with the first cut's DAC (both runs on one machine at the same time). Any change in the
+loop gives another bitstream, so one run per design cannot tell how much of the larger peak is the DAC's.
 
 The figures above come from ``signoff sim signoff/luzdeltasigma.toml BENCH --corner X`` for the dac,
 noise and tone benches on the netlist of commit 961536c, the first cut's from the same tone bench with
@@ -222,5 +235,5 @@ top threshold spreads from -11.0 mV to +8.8 mV at 3 sigma at slow_cold
 (sigma 3.3 mV, scratch run) with a reference that was tried and taken back, still over its 8 mV.
 With the reference as built the CI run of 6170006 gave -20.0 mV to +17.8 mV (sigma 6.3 mV), and the sum
 reaches about 8.3 %. The comparator alone takes 6.6 mV at 3 sigma, so the ladder's mirrors and the
-reference both need to improve (``doc/failures/threshold-reference-mirrors.rst``). The row ``threshold_top``
+reference both need to improve (failure note "Top threshold spread three times the trim budget"). The row ``threshold_top``
 and the trim mismatch runs stay open until then.

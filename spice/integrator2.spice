@@ -55,10 +55,12 @@ XM13 outp ibias avss avss sg13_lv_nmos w=140u l=1u ng=35 as=47.6p ad=47.6p ps=28
 XM14 outn ibias avss avss sg13_lv_nmos w=140u l=1u ng=35 as=47.6p ad=47.6p ps=280.68u pd=280.68u
 
 * Miller compensation
-* Rc is near 7.8 kOhm, far above 1/gm of the output stage. The zero it
-* places near the loop crossover buys the phase margin at fast_cold.
-XRc1 outp zp avss rppd w=2u l=60u b=0 m=1
-XRc2 outn zn avss rppd w=2u l=60u b=0 m=1
+* Rc is near 9.1 kOhm, far above 1/gm of the output stage. The zero it
+* places near crossover buys the phase margin at fast_cold and the
+* common-mode margin with fast passives, where Rc Cc is 19 % low. At
+* 10.4 kOhm the differential margin fell to 54.7 deg at slow_cold_high.
+XRc1 outp zp avss rppd w=2u l=70u b=0 m=1
+XRc2 outn zn avss rppd w=2u l=70u b=0 m=1
 * 0.27 pF
 XCc1 o1n zp cap_cmim w=13.416u l=13.416u
 XCc2 o1p zn cap_cmim w=13.416u l=13.416u
@@ -74,8 +76,11 @@ XCs2 senn cmsense cap_cmim w=11.494u l=11.494u
 * 17 uA
 XMc0 cmtail ibias avss avss sg13_lv_nmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * small and strongly inverted, sets the common-mode loop gain
-XMc1 cmctl cmsense cmtail avss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMc2 cmref vcm cmtail avss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The common-mode phase still rises up to about 50 MHz, past the slow
+* integrator's doublet, so a narrower pair loses margin and this one is
+* 1.5 um wide.
+XMc1 cmctl cmsense cmtail avss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMc2 cmref vcm cmtail avss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * short diode keeps the cmctl pole high
 XMc3 cmctl cmctl avdd avdd sg13_lv_pmos w=6u l=0.3u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMc4 cmref cmref avdd avdd sg13_lv_pmos w=6u l=0.3u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -87,9 +92,11 @@ XMc4 cmref cmref avdd avdd sg13_lv_pmos w=6u l=0.3u ng=2 as=2.04p ad=2.04p ps=12
 * diode and the integrator only has to trim a few tens of mV at power-up.
 * 4 uA
 XMs0 cmstail ibias avss avss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* long and narrow, a low gm keeps the integrator zero well below crossover
-XMs1 cmslow cmsense cmstail avss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMs2 cmsref vcm cmstail avss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* long, a low gm keeps the integrator zero well below crossover
+* 1 um wide, because at 0.5 um the pair needed 0.50 V of gate drive at slow_hot, its tail
+* source sat at 38 mV in triode, and the common mode stayed 6.2 mV off vcm
+XMs1 cmslow cmsense cmstail avss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs2 cmsref vcm cmstail avss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * mirror load at the density of M3s, so that cmsref sits near cmslow
 XMs3 cmslow cmsref avdd avdd sg13_lv_pmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMs4 cmsref cmsref avdd avdd sg13_lv_pmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
