@@ -31,7 +31,7 @@ C1 is 200 units of one MIM per side at the nominal value (152 fixed, 3 for the h
 48 for the bits), and R1 is four rppd segments per side. The reset switch closes through a 1.6 kOhm
 resistor, because a bare switch left OTA1 with 30 to 35 deg in the reset network at fast_cold.
 
-The layout (``layout/integrator1.py``, ``doc/integrator1_layout.png``) is a block of 345 um by 421 um.
+The layout (``layout/integrator1.py``, ``doc/integrator1_layout.png``) is a block of 359 um by 421 um.
 It is a stack of stripes, each a row of devices above its own routing channel, in which every net has a
 Metal3 track. A net that several channels carry is joined by a Metal4 spine in a column on the block's
 left edge. The stripes hold, from the top:
@@ -230,7 +230,7 @@ grows by 3 % a code. The comparator's own locked rows allow 15 mV, which would o
 the budget, so the tighter project row on the whole threshold is what holds it.
 
 Where the budget stands: OTA1's offset is inside its line (sigma about 0.25 mV at slow_cold, so
-3 sigma near 0.74 mV, and 0.58 mV to 0.62 mV in 20-sample runs of the drawn block), but the whole
+3 sigma near 0.74 mV, and -0.48 mV to +0.54 mV in the 20-sample rows of CI run F), but the whole
 top threshold spreads from -11.0 mV to +8.8 mV at 3 sigma at slow_cold
 (sigma 3.3 mV, scratch run) with a reference that was tried and taken back, still over its 8 mV.
 With the reference as built the CI run of 6170006 gave -20.0 mV to +17.8 mV (sigma 6.3 mV), and the sum

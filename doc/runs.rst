@@ -153,6 +153,99 @@ and slow_fastrc. The trim bench at slow_fastrc stopped with "timestep too small"
 start-up. OTA2's loop still misses by 0.6 deg at slow_fastrc. All three stay in ``signoff/pending``.
 The dac bench has no row in the crossed configuration and did not run.
 
+The same crossings on commit a073f3c (``signoff run sweeps/crossed.toml -j 2``, with OTA1's larger
+pair, vbp leg and tail bypass, OTA2's margin fix and wider slow pair, and the cascoded DACs, whose bench
+now has rows here):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_fastrc
+     - fast_slowrc
+     - slow_cold_high
+     - fast_hot_low
+   * - ``ota1.gain_db``
+     - ≥ 60
+     - 80.7
+     - 63.1
+     - 82.6
+     - 64.2
+   * - ``ota1.pm_deg``
+     - ≥ 55
+     - 60.7
+     - 66.8
+     - 70.3
+     - 59.3
+   * - ``ota1.cmfb_pm_deg``
+     - ≥ 45
+     - 49.1
+     - 55.4
+     - 58.9
+     - 46.1
+   * - ``ota1.reset_pm_deg``
+     - 
+     - 51.9
+     - 58.5
+     - 64.9
+     - 45.2
+   * - ``ota2.pm_deg``
+     - ≥ 55
+     - 63.7
+     - 67.6
+     - 63.7
+     - 66.0
+   * - ``ota2.cmfb_pm_deg``
+     - ≥ 45
+     - 47.2
+     - 63.4
+     - 63.3
+     - 48.4
+   * - ``reference.pm_deg``
+     - ≥ 45
+     - 66.0
+     - 78.7
+     - 77.3
+     - 68.3
+   * - ``quantizer.resolve_ns``
+     - ≤ 7.81
+     - 0.53
+     - 0.23
+     - 0.30
+     - 0.33
+   * - ``trim.rc_error_pct`` (code)
+     - ±6 %
+     - +3.53 (15)
+     - +1.12 (0)
+     - +2.01 (1)
+     - +1.63 (13)
+   * - ``dac.sat_margin_mv``
+     - ≥ 0
+     - 40.8
+     - 65.4
+     - 51.0
+     - 17.9
+   * - ``dac.en_on_ns``, ``dac.en_off_ns``
+     - ≤ 10
+     - 2.4, 2.2
+     - 4.7, 3.5
+     - 2.6, 2.9
+     - 1.9, 2.1
+   * - ``dac.settle_bias_ns``
+     - ≤ 600
+     - **1895 (missed)**
+     - **2277 (missed)**
+     - **2171 (missed)**
+     - **1897 (missed)**
+
+Every row is met at the four crossings except the DACs' bias start-up, which misses at every corner,
+signoff corners included (row ``dac_bias_settle`` in ``signoff/pending``). The trim bench runs at all
+four crossings since it holds x2 apart (failure note "Trim bench stopped by a metastable comparator").
+At slow_cold_high the ota1 bench's start-up transient found its initial point, with the supplies at
+zero, only by ngspice's transient fallback. Its AC operating points converged directly and passed the
+bench's common-mode checks.
+
 Headroom at -3 dBFS
 -------------------
 
@@ -268,3 +361,38 @@ from the 27 C trim was -0.99 % to -1.10 % at -20 C and +1.57 % to +1.70 % at 85 
 Two of the 20 tt samples (2 and 10) stopped in their -20 C run with "timestep too small" 55 ns to 58 ns
 into the supply ramp, so their three figures are missing. The runs with integrator1 as drawn and the
 reference as built were not made.
+
+Trim under mismatch on the design as built
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run sweeps/trim.toml -j 6`` on commit a073f3c, with integrator1 as drawn, the reference and
+DACs as built, and the trim bench's x2 held apart. The trim bench ran its 20 samples at slow_cold and at
+slow_hot. The drift bench had to be cut short at the end of the session, so its samples are those that
+had finished, listed below with a second draw (``--seed 2``) of five samples from a scratch copy of the
+configuration that keeps only the drift rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Samples
+     - Codes
+     - RC error after trim, least to greatest
+     - Mean, sigma
+   * - slow_cold
+     - 19 of 20
+     - 0 and 1
+     - -1.35 % to +3.23 %
+     - +1.46 %, 1.73 %
+   * - slow_hot
+     - 20
+     - 0
+     - +1.56 % to +2.57 %
+     - +2.12 %, 0.31 %
+DRIFT_ROWS
+
+Sample 5 at slow_cold stopped with "timestep too small" at 72 ns, during the supply ramp, which is the
+numerical stop of the failure note "Quantizer clock gate taken back". At slow_hot every sample lands
+on code 0, the end of the range, so the spread there is the spread of the RC itself and not of the
+search. DRIFT_TEXT
+

@@ -33,47 +33,53 @@ integrator reaches the top threshold (3Δ) at the 16th cycle.
 
 ## Results
 
-The figures below come from one CI run ("run D": `bash .ci/run` from a clean clone of commit 74e3b39,
-with an empty HOME, on an 8-core machine shared with a trim run), through `signoff`. integrator1 is
-simulated as drawn (Magic's extraction with its fingers merged back) in both configurations; every
-other block is a schematic with junction areas and estimated wire loads between blocks. Two benches
-were mended after run D, because it stopped runs that the rows need: comparator_offset (two of 30
-samples stopped with "timestep too small" at reltol 1e-3) and noise (no operating point at slow_cold).
-Their figures in the table come from scratch runs of the mended decks on commit d695cff, as the last
-column says. The stretch rows are printed and gate nothing.
+The figures below come from one CI run ("run F": `bash .ci/run` from a clean clone of commit a073f3c,
+with an empty HOME, on an 8-core machine that ran the trim and crossed-corner runs of `doc/runs.rst` at
+the same time), through `signoff`. integrator1 is simulated as drawn (Magic's extraction with its
+fingers merged back) in both configurations; every other block is a schematic with junction areas and
+estimated wire loads between blocks. Run F took 3366 s of wall time and 143.6 CPU-minutes (user 142m38s,
+system 0m57s) and ended with SIGNOFF PASS for integrator1 and SIGNOFF OPEN for luzdeltasigma, whose
+failing items are all in `signoff/pending`. The stretch rows are printed and gate nothing.
 
 | Row (figure) | Limit | tt | slow_cold | slow_hot | fast_cold | Made by |
 |---|---|---|---|---|---|---|
 | Peak SNDR, model (`model.sndr_db`) | ≥ 68 dB | | | | | not built: the real-number model comes later |
-| Input-referred noise (`noise.vn_uvrms`, .noise estimate) | ≤ 60 µVrms | 42.75 | 41.61 | 48.70 | 37.50 | run D; slow_cold from the mended deck (scratch, d695cff) |
-| RC error after trim (`tone.rc_error_pct`) | ±6 % | +1.40 (code 6) | +2.44 (code 1) | +1.67 (code 0) | +2.58 (code 15) | run D, tone bench |
-| R21 C2 error at that code (`tone.rc2_error_pct`, own row) | ±6 % | +5.42 | **+6.52** | **+8.64** | **+6.20** | run D, tone bench (open) |
-| Verify step passes (`tone.trim_pass`, own row) | 1 | 1 | 1 | 1 | 1 | run D, tone bench |
-| OTA1 DC gain, as drawn (`ota1.gain_db`), and least of 20 mismatch samples | ≥ 60 dB | 78.1 / 77.7 | 81.1 / 80.8 | 74.8 / 74.5 | 80.1 / 79.7 | run D |
-| OTA1 phase margin, as drawn (`ota1.pm_deg`), and least of 20 mismatch samples | ≥ 55° | 64.8 / 63.5 | 71.7 / 69.8 | 68.5 / 67.6 | 59.3 / 57.0 | run D |
-| OTA1 input offset, 3σ of 20 samples, as drawn (`ota1.offset_mv`, own row) | ±1 mV | **-1.04 to +0.92** | **-1.06 to +0.95** | **-1.05 to +0.94** | **-1.04 to +0.91** | run D (open) |
-| OTA1 common-mode loop margin (`ota1.cmfb_pm_deg`) | ≥ 45° | 49.3 | 53.8 | 49.9 | 46.7 | run D |
-| OTA1 margin in reset (`ota1.reset_pm_deg`, own row) | ≥ 45° | 58.8 | 68.4 | 62.7 | 53.4 | run D |
-| OTA2 phase margin (`ota2.pm_deg`) | ≥ 55° | 63.8 | 66.7 | 70.8 | 57.5 | run D |
-| OTA2 common-mode loop margin (`ota2.cmfb_pm_deg`) | ≥ 45° | 54.8 | 56.6 | 54.5 | 50.6 | run D |
-| OTA2 margin in reset (`ota2.reset_pm_deg`, own row) | ≥ 45° | 59.2 | 64.1 | 66.4 | 52.7 | run D |
-| Reference loop margin (`reference.pm_deg`) | ≥ 45° | 74.3 | 77.2 | 78.6 | 67.2 | run D |
-| Comparator decision, 5 mV overdrive (`quantizer.resolve_ns`) | ≤ 7.81 ns | 0.32 | 0.57 | 0.56 | 0.21 | run D |
-| Comparator trip points, 3σ of 30 samples (`comparator_offset.trip_rise_mv`, `trip_fall_mv`) | ±15 mV | | -8.7 to +10.8 (rise), -9.2 to +10.1 (fall) | | | mended deck, all 30 samples (scratch, d695cff) |
-| Whole top threshold, 3σ of 30 samples (`threshold.top_error_mv`, own row) | ±8 mV | | **-20.0 to +17.8** (σ 6.3 mV, 29 samples ran) | | | run D (open) |
-| Integrator headroom, -6 dBFS tone (`tone.headroom_mv`) | ≥ 150 mV | 336 | 240 | 245 | 433 | run D, tone bench |
-| Tone level, one-bin DFT (`tone.level_dbfs`) | -6.5 to -5.5 dBFS | -5.88 | -5.80 | -5.80 | -5.93 | run D, tone bench |
+| Input-referred noise (`noise.vn_uvrms`, .noise estimate) | ≤ 60 µVrms | 45.53 | 44.44 | 51.83 | 39.96 | run F |
+| RC error after trim (`tone.rc_error_pct`) | ±6 % | +1.54 (code 6) | +2.58 (code 1) | +1.89 (code 0) | +0.60 (code 14) | run F, tone bench |
+| R21 C2 error at that code (`tone.rc2_error_pct`, own row) | ±6 % | +5.40 | **+6.42** | **+8.53** | +3.79 | run F, tone bench (open) |
+| Verify step passes (`tone.trim_pass`, own row) | 1 | 1 | 1 | 1 | 1 | run F, tone bench |
+| OTA1 DC gain, as drawn (`ota1.gain_db`), and least of 20 mismatch samples | ≥ 60 dB | 77.8 / 77.4 | 80.8 / 80.6 | 74.5 / 74.1 | 79.9 / 79.4 | run F |
+| OTA1 phase margin, as drawn (`ota1.pm_deg`), and least of 20 mismatch samples | ≥ 55° | 64.6 / 63.9 | 70.0 / 68.9 | 66.6 / 66.1 | 61.2 / 59.2 | run F |
+| OTA1 input offset, 3σ of 20 samples, as drawn (`ota1.offset_mv`, own row) | ±1 mV | -0.48 to +0.53 | -0.48 to +0.52 | -0.48 to +0.54 | -0.48 to +0.53 | run F |
+| OTA1 common-mode loop margin (`ota1.cmfb_pm_deg`) | ≥ 45° | 52.0 | 57.4 | 54.0 | 47.4 | run F |
+| OTA1 margin in reset (`ota1.reset_pm_deg`, own row) | ≥ 45° | 55.5 | 64.7 | 58.2 | 51.8 | run F |
+| OTA2 phase margin (`ota2.pm_deg`) | ≥ 55° | 65.1 | 66.6 | 72.2 | 58.6 | run F |
+| OTA2 common-mode loop margin (`ota2.cmfb_pm_deg`) | ≥ 45° | 56.5 | 58.5 | 58.4 | 51.2 | run F |
+| OTA2 margin in reset (`ota2.reset_pm_deg`, own row) | ≥ 45° | 61.4 | 65.2 | 68.7 | 54.8 | run F |
+| Reference loop margin (`reference.pm_deg`) | ≥ 45° | 74.4 | 77.3 | 78.7 | 67.4 | run F |
+| Comparator decision, 5 mV overdrive (`quantizer.resolve_ns`) | ≤ 7.81 ns | 0.32 | 0.57 | 0.56 | 0.21 | run F |
+| Comparator trip points, 3σ of 30 samples (`comparator_offset.trip_rise_mv`, `trip_fall_mv`) | ±15 mV | | -8.7 to +10.8 (rise), -9.2 to +10.1 (fall) | | | run F |
+| Whole top threshold, 3σ of 30 samples (`threshold.top_error_mv`, own row) | ±8 mV | | **-20.0 to +17.8** (σ 6.3 mV, 29 samples ran) | | | run F; sample 18 stopped, so signoff printed no figure and the spread is taken from the 29 logs (open) |
+| Integrator headroom, -6 dBFS tone (`tone.headroom_mv`) | ≥ 150 mV | 334 | 164 | 210 | 397 | run F, tone bench |
+| Tone level, one-bin DFT (`tone.level_dbfs`) | -6.5 to -5.5 dBFS | -5.94 | -5.88 | -5.97 | -5.91 | run F, tone bench |
 | Tone against the model (`tone.model_error_db`) | ±0.5 dB | | | | | not built: waits for the model |
-| Common-mode start-up (`tone.startup_ns`) | ≤ 400 ns | 372 | **487** | **488** | 302 | run D, tone bench (open) |
-| SNDR, transistors, -3 dBFS (`conversion.sndr_db`) | ≥ 68 dB | 72.71 | | | | run D, conversion bench at code 6 |
-| Supply power while converting (`conversion.power_mw`) | ≤ 3.6 mW | 2.43 | | | | run D, conversion bench |
+| Common-mode start-up (`tone.startup_ns`) | ≤ 400 ns | 306 | 257 | 317 | 276 | run F, tone bench |
+| SNDR, transistors, -3 dBFS (`conversion.sndr_db`) | ≥ 68 dB | 69.64 | | | | run F, conversion bench at code 6 |
+| Supply power while converting (`conversion.power_mw`) | ≤ 3.6 mW | 2.48 | | | | run F, conversion bench |
+| DAC saturation margin, both DACs (`dac.sat_margin_mv`, own row) | ≥ 0 mV | 56.7 | 43.3 | 28.1 | 78.5 | run F |
+| DAC enable and disable (`dac.en_on_ns`, `dac.en_off_ns`, own rows) | ≤ 10 ns | 2.1, 2.8 | 2.3, 2.6 | 2.5, 3.1 | 2.0, 2.8 | run F |
+| DAC bias start-up (`dac.settle_bias_ns`, own row) | ≤ 600 ns | **1993** | **2303** | **2453** | **1651** | run F (open) |
 | Trim logic bench, reset test, flow (`logic.*`, `flow.*`) | 0 failures, 0 unknowns, no violation, slack ≥ 0 | | | | | not built yet |
 
-integrator1 is drawn as a block of 345 um by 421 um, with C1 in a two-dimensional common-centroid
+integrator1 is drawn as a block of 359 um by 421 um, with C1 in a two-dimensional common-centroid
 array inside a ring of dummy units (`doc/design_note.rst`). Its layout passes drc, lvs and pex in
 `signoff/integrator1.toml`, whose planted layout fault (two trim buses swapped) is caught by lvs. The
-tone bench's search and conversion cost 4.4 s to 4.8 s of CPU a clock cycle in run D. Runs outside CI (crossed corners, -3 dBFS headroom, trim centring and drift) are in
-`doc/runs.rst`.
+transistor SNDR fell from 72.71 dB in run D to 69.64 dB in run F, with the cascoded DACs, OTA1's larger
+pair and OTA2's changes all new in between. One 512-cycle record per netlist cannot say which change
+took it, and the model's SNDR and the longer transistor record are still to come. The tone runs cost
+5.3 s to 6.4 s of CPU a clock cycle in run F, on a machine running eight simulations at once; the same
+deck took 2.5 s to 2.8 s a cycle on a less loaded machine (scratch runs on cca23ef). Runs outside CI
+(crossed corners, -3 dBFS headroom, trim under mismatch and drift) are in `doc/runs.rst`.
 
 ![integrator1 layout](doc/integrator1_layout.png)
 
