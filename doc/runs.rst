@@ -367,9 +367,7 @@ Trim under mismatch on the design as built
 
 ``signoff run sweeps/trim.toml -j 6`` on commit a073f3c, with integrator1 as drawn, the reference and
 DACs as built, and the trim bench's x2 held apart. The trim bench ran its 20 samples at slow_cold and at
-slow_hot. The drift bench had to be cut short at the end of the session, so its samples are those that
-had finished, listed below with a second draw (``--seed 2``) of five samples from a scratch copy of the
-configuration that keeps only the drift rows.
+slow_hot. At tt the drift bench searched at 27 C and verified the code found at -20 C and 85 C, 20 samples.
 
 .. list-table::
    :header-rows: 1
@@ -389,10 +387,30 @@ configuration that keeps only the drift rows.
      - 0
      - +1.56 % to +2.57 %
      - +2.12 %, 0.31 %
-DRIFT_ROWS
+   * - tt, 27 C
+     - 19 of 20
+     - 5 to 7
+     - -1.54 % to +3.86 %
+     - +0.87 %, 1.51 %
+   * - tt, -20 C with the 27 C code
+     - 19 of 20
+     - 
+     - -2.66 % to +2.74 %
+     - -0.24 %, 1.51 %
+   * - tt, 85 C with the 27 C code
+     - 19 of 20
+     - 
+     - +0.17 % to +5.64 %
+     - +2.59 %, 1.53 %
 
 Sample 5 at slow_cold stopped with "timestep too small" at 72 ns, during the supply ramp, which is the
 numerical stop of the failure note "Quantizer clock gate taken back". At slow_hot every sample lands
 on code 0, the end of the range, so the spread there is the spread of the RC itself and not of the
-search. DRIFT_TEXT
+search. The drift from the 27 C trim was
+-1.06 % to -1.15 % at -20 C and +1.64 % to +1.79 % at 85 C in every sample, and the worst part reaches
++5.64 % at 85 C, inside ±6 % by 0.36 %. Sample 11 stopped in its -20 C run at 69 ns, during the supply
+ramp. A second draw of five samples (``--seed 2``, scratch configuration with the drift rows only) gave
+four more with the same drift, from -1.59 % to +1.95 % at 27 C, -2.64 % to +0.84 % at -20 C and +0.04 %
+to +3.69 % at 85 C, and its third sample stopped the same way at 69 ns. The signoff run ended SIGNOFF
+FAIL on the stopped samples alone, and every sample that ran is within ±6 %.
 
