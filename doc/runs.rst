@@ -282,6 +282,33 @@ more swing than planned. The reasons are a code two steps short of integrator 2'
 OTA2's gain-bandwidth of 212 MHz (slow_cold) against the 300 MHz planned
 (``doc/failures/headroom-minus3dbfs.rst``).
 
+The same runs on commit a073f3c (OTA2's margin fix and wider slow pair, OTA1's larger pair and tail
+bypass, cascoded DACs), with the code that each search found (``signoff sim`` of a scratch copy of the
+tone deck with ``amp`` at 0.3536):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - Least headroom, first 32 cycles after the release
+     - Least headroom, last 128 cycles
+     - ``tone.headroom_mv``
+   * - slow_cold
+     - 1
+     - 168.7 mV
+     - 160.8 mV
+     - 160.8
+   * - slow_hot
+     - 0
+     - 148.9 mV
+     - 179.7 mV
+     - **148.9 (missed)**
+
+slow_cold now keeps 150 mV. slow_hot misses it by 1.1 mV, in the first 32 cycles after the release,
+where the tone is already applied, and keeps 179.7 mV after them. Both are set by x2. The split by
+window comes from the saved waveforms of the same runs.
+
 Trim centring and drift
 -----------------------
 

@@ -25,3 +25,8 @@ Not fixed yet. Centring the search moves slow_cold to code 3, which leaves 9 mV 
 at the -6 % that the trim row allows would still miss. A lower out-of-band gain, or loop coefficients
 derived for the measured excess delay, would give the margin back. A faster OTA2 is not cheap: 0.22 pF
 of Miller capacitance instead of 0.27 pF gave 368 MHz at fast_cold but only 48.8 deg of margin there.
+
+On commit a073f3c, with OTA2's margin fix and wider slow pair, the cascoded DACs and OTA1's larger pair,
+the same runs give 160.8 mV at slow_cold (code 1) and 148.9 mV at slow_hot (code 0). The slow_hot figure
+comes from the first 32 cycles after the release, while the loop settles into the tone, and the rest of
+the record keeps 179.7 mV (``doc/runs.rst``).
