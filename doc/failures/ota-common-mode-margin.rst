@@ -74,3 +74,9 @@ place of KLU, and Rc alone through 700 ns at slow_cold. So the stop follows the 
 seven half-balanced latches, and any change to OTA2 can move it. OTA2's margin at slow_fastrc stays
 open until the tone bench's start-up no longer clocks the comparators on such inputs, or one of these
 netlists is shown to run through at all four corners.
+
+Both changes are back since commit a073f3c, together with OTA2's wider slow pair, and that netlist runs
+through the tone bench at all four corners (CI run F). The margin is 47.2 deg at slow_fastrc and
+48.4 deg at fast_hot_low (``signoff run sweeps/crossed.toml`` on a073f3c). The start-up still clocks
+the comparators on such inputs, so a later change to any block can move the stop again (failure note
+"Quantizer clock gate taken back").
