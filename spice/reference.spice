@@ -77,7 +77,7 @@ XMcb4 ilad vcasp pb4d avdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=3
 
 * vcm divider
 * 25 kOhm each, so that the gates on vcm, which the OTAs' tails kick during
-* power-up, pull it less than 10 mV off
+* power-up, pull it about half as far off as at 100 kOhm (27 mV at most)
 XRv1 avdd vcm avss rppd w=0.5u l=48.08u b=0 m=1
 XRv2 vcm avss avss rppd w=0.5u l=48.08u b=0 m=1
 * 4 pF split to both rails, so vcm follows avdd/2 through the supply ramp

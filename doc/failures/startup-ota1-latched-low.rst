@@ -41,8 +41,8 @@ stopped with "timestep too small" near the end of the ramp, so the decoupling st
 
 Fix: XMb1 runs at 30 uA, so vbp is down within about 50 ns of ibias arriving. The tail bypass is twice
 as wide (80u/1.3u a side), so it carries the tail with the tail sources still saturated, and the low
-state no longer holds. The vcm divider runs at 25 kOhm a side with 4 pF to each rail, which keeps the
-kicks on vcm near 10 mV. In the ota1 bench the wider bypass cost 0.6 dB of gain and raised the phase
+state no longer holds. The vcm divider runs at 25 kOhm a side with 4 pF to each rail, which roughly halves the
+kicks on vcm. In the ota1 bench the wider bypass cost 0.6 dB of gain and raised the phase
 margin by 3 deg at fast_cold (scratch run on cca23ef).
 
 At slow_hot integrator 2 was then the last to settle, because OTA2's common mode sits 6.2 mV above vcm
@@ -52,4 +52,5 @@ section of the design note.
 
 With every block as merged in the commit that adds this note (OTA1's larger pair, the cascoded DACs and
 OTA2's wider slow pair), the same deck gives 306 / 224 ns at tt, 257 / 177 ns at slow_cold, 318 / 234 ns
-at slow_hot and 276 / 213 ns at fast_cold.
+at slow_hot and 276 / 213 ns at fast_cold. In these runs vcm comes at most
+27 mV off avdd/2 between 100 ns and 600 ns, against 55 mV to 62 mV at the slow corners on 5d124a7.
