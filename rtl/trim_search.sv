@@ -1,7 +1,9 @@
 // Successive-approximation search of the RC trim code, a verify step, and the integrator resets.
 // After reset the code is 8 and both integrators are held in reset until a code is applied, either by
 // a search (trim high) or by loading a stored code (load high with trim low). With trim and load both
-// high the stored code is loaded and only verified, which screens a part again at another temperature.
+// high at the release of rst_n the stored code is loaded and only verified, which screens a part again
+// at another temperature. While converting after a load, done is low, so a rising trim (with or without
+// load) starts a new search at once, without a reset, and replaces the loaded code.
 // Each search step sets
 // its trial bit, resets C1 for 4 cycles, releases it and reads at the 17th rising edge after release
 // the top comparator's decision of the 16th, MSB first. The verify step then integrates once more at

@@ -4,7 +4,8 @@ luzdeltasigma is a continuous-time, second-order, 3-bit delta-sigma modulator wi
 for one baseband channel of the receiver in a wearable health patch. It converts a 1 MHz band at a
 64 MHz clock (OSR 32) with a peak SNDR of 68 dB or more, from 1.08 V to 1.32 V and -20 C to 85 C, on
 IHP SG13G2 with sg13_lv devices. Full scale is 1.0 Vpp differential (4 vref), so the quantizer step is
-142.9 mV.
+142.9 mV. `ibias` takes 10 uA into the pin, from a source tied to avdd; `vref` takes 0.25 V and is a
+high-impedance input.
 
 ## Block diagram
 
@@ -108,13 +109,14 @@ applied. The tester trims a part as follows.
 After every power-up the stored code is loaded with `load` while `trim` is low, and the integrators are
 released 4 cycles later. With `trim` and `load` both high at the release of `rst_n` and the trim input
 applied, the stored code is loaded and only verified (22 cycles, then `done` and `pass`), which screens a
-part again at another temperature. A new search or screen always starts from reset. The design note
+part again at another temperature. While converting after a load, keep `trim` low: a rising `trim` starts
+a new search at once, without a reset, and replaces the loaded code. The design note
 (`doc/design_note.rst`) gives the trim budget.
 
 | Port of `trim_search` | Direction | Function |
 |---|---|---|
 | clk, rst_n | input | clock, asynchronous reset (code 8, integrators held) |
-| trim | input | high starts a search, or with load a verify of the stored code |
+| trim | input | high starts a search (also while converting after a load), or with load at the release of rst_n a verify of the stored code |
 | load, code_in[3:0] | input | load a stored code |
 | comp_top | input | top comparator (dout6), valid after the falling edge |
 | code[3:0] | output | code applied to both integrators |
