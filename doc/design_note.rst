@@ -90,6 +90,13 @@ Metal1 bus. R1's segments are drawn in the order p1, n1, n2, p2, p3, n3, n4, p4 
 segments on avss, and each 192 um sense resistor is folded into six segments in series, which LVS
 merges back into one.
 
+The kit's latch-up rules allow no part of a diffusion more than 20 um from its tie. Each NMOS has a
+substrate tie on its left. Where the diffusion's far corner would lie more than 18 um from that tie, a
+tie strip also runs along the diffusion's bottom. These are the input pair (XM1, XM2), its tail XM0, the
+bias diode XMb8, the folding sinks XM7 and XM8, and the output stage's sinks XM13 and XM14. Each PMOS
+group has NWell ties at both ends of every device, and a PMOS whose fingers span more than 36 um is drawn
+as two halves in parallel.
+
 Magic extracts each finger and each MIM unit as a device of its own, which made the extracted netlist
 six times as costly as the schematic, so ``scripts/merge_fingers.py`` merges the fingers of one device
 back into one multi-finger device with the summed junction areas, and integrator1's configuration signs

@@ -5,6 +5,7 @@ switches form the top stripe, OTA1 and R1 the ones below. A net that several cha
 joined by a Metal4 spine in a column on the left.
 """
 
+import math
 import os
 import re
 import sys
@@ -173,6 +174,7 @@ def draw_mos(drawing, device, x, y_base):
     fingers = int(device["params"].get("ng", 1))
     drain, gate, source, _ = device["nets"]
 
+    tap_x = x
     x = draw_tap(drawing, kind, x, y_base)
     x = snap(x)
     gate_x = x + 0.3
@@ -198,6 +200,8 @@ def draw_mos(drawing, device, x, y_base):
     drawing.box(CONT, gate_x - 0.08, y_base + top + 0.17, gate_x + 0.08, y_base + top + 0.33)
     drawing.via1_pad(gate_x, y_base + top + 0.25)
     drawing.drop(gate, gate_x, y_base + top + 0.25)
+    if kind == "nmos":
+        draw_tie_strip(drawing, tap_x, x0, cell, y_base)
     x = snap(x0 + cell.dbbox().right + 0.5)
     if kind == "pmos":
         # a tie on both sides keeps every P+ region within 20 um of one (LU.a)
@@ -210,6 +214,21 @@ def draw_tap(drawing, kind, x, y_base):
     drawing.via1_pad(x + 0.5, y_base + 0.5)
     drawing.drop("avss" if kind == "nmos" else "avdd", x + 0.5, y_base + 0.5)
     return x + 1.3
+
+
+def draw_tie_strip(drawing, tap_x, x0, cell, y_base):
+    """A substrate tie along the bottom of an NMOS diffusion that its left tap alone would leave too far.
+
+    The strip lies under the gate buses of the input pair, clear of its lower Metal1 bus, and is joined
+    to avss through the left tap's drop, which passes over it on Metal2.
+    """
+    activ = cell.dbbox_per_layer(drawing.layout.layer(1, 0))
+    # the far top corner is the part farthest from the left tap; 18 um leaves 2 um of the 20 um (LU.b)
+    if math.hypot(x0 + activ.right - (tap_x + 1.0), activ.height()) <= 18.0:
+        return
+    # 0.6 um of Activ under a 0.26 um Metal1, 0.9 um below the diffusion: clear of the pair's gate contacts
+    drawing.pcell("ptap1", {"w": "%gu" % snap(x0 + activ.right - tap_x), "l": "0.6u"}, tap_x, y_base - 1.5)
+    drawing.via1_pad(tap_x + 0.5, y_base - 1.2)
 
 
 def draw_pmos_group(drawing, devices, x, y_base):
@@ -235,8 +254,10 @@ def draw_pair(drawing, first, second, x, y_base):
     drain_b, gate_b, _, _ = second["nets"]
     order = [first if u % 4 in (0, 3) else second for u in range(units)]
 
+    tap_x = x
     x = draw_tap(drawing, "nmos", x, y_base) + 0.6
     cell = drawing.pcell("nmos", {"w": "%gu" % (finger * fingers), "l": "%gu" % length, "ng": fingers}, x, y_base)
+    draw_tie_strip(drawing, tap_x, x, cell, y_base)
     dbu = drawing.layout.dbu
     strips = db.Region(cell.begin_shapes_rec(drawing.layout.layer(*METAL1))).merged()
     centres = sorted((b.bbox().left + b.bbox().right) / 2 * dbu for b in strips.each())
