@@ -31,7 +31,7 @@ C1 is 200 units of one MIM per side at the nominal value (152 fixed, 3 for the h
 48 for the bits), and R1 is four rppd segments per side. The reset switch closes through a 1.6 kOhm
 resistor, because a bare switch left OTA1 with 30 to 35 deg in the reset network at fast_cold.
 
-The layout (``layout/integrator1.py``, ``doc/integrator1_layout.png``) is a block of 359 um by 422 um.
+The layout (``layout/integrator1.py``, ``doc/integrator1_layout.png``) is a block of 359 um by 421 um.
 It is a stack of stripes, each a row of devices above its own routing channel, in which every net has a
 Metal3 track. A net that several channels carry is joined by a Metal4 spine in a column on the block's
 left edge. The stripes hold, from the top:
@@ -93,10 +93,11 @@ merges back into one.
 The kit's latch-up rules allow no part of a diffusion more than 20 um from its tie. Each NMOS has a
 substrate tie on its left. Where the diffusion's far corner would lie more than 18 um from that tie, a
 tie strip also runs along the diffusion's bottom. These are the input pair (XM1, XM2), its tail XM0, the
-bias diode XMb8, the folding sinks XM7 and XM8, and the output stage's sinks XM13 and XM14. The input
-pair has a second strip above the Metal1 bus of M1's gates, as far from it as the first is from M2's, so
-that both inputs see the same wiring to avss. Each PMOS group has NWell ties at both ends of every
-device, and a PMOS whose fingers span more than 36 um is drawn as two halves in parallel.
+bias diode XMb8, the folding sinks XM7 and XM8, and the output stage's sinks XM13 and XM14. The pair's
+strip runs beside the Metal1 bus of M2's gates, which gives vgn about 10 fF more than vgp to avss in the
+extraction; a second strip above M1's bus, which evened this out, stopped the tone bench (failure note
+"Tone bench stopped by a second tie strip over the input pair"). Each PMOS group has NWell ties at both
+ends of every device, and a PMOS whose fingers span more than 36 um is drawn as two halves in parallel.
 
 Magic extracts each finger and each MIM unit as a device of its own, which made the extracted netlist
 six times as costly as the schematic, so ``scripts/merge_fingers.py`` merges the fingers of one device

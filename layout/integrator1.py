@@ -220,16 +220,15 @@ def draw_tie_strip(drawing, tap_x, x0, cell, y_base):
     """A substrate tie along the bottom of an NMOS diffusion that its left tap alone would leave too far.
 
     The strip lies under the gate buses of the input pair, clear of its lower Metal1 bus, and is joined
-    to avss through the left tap's drop, which passes over it on Metal2. Returns whether it was drawn.
+    to avss through the left tap's drop, which passes over it on Metal2.
     """
     activ = cell.dbbox_per_layer(drawing.layout.layer(1, 0))
     # the far top corner is the part farthest from the left tap; 18 um leaves 2 um of the 20 um (LU.b)
     if math.hypot(x0 + activ.right - (tap_x + 1.0), activ.height()) <= 18.0:
-        return False
+        return
     # 0.6 um of Activ under a 0.26 um Metal1, 0.9 um below the diffusion: clear of the pair's gate contacts
     drawing.pcell("ptap1", {"w": "%gu" % snap(x0 + activ.right - tap_x), "l": "0.6u"}, tap_x, y_base - 1.5)
     drawing.via1_pad(tap_x + 0.5, y_base - 1.2)
-    return True
 
 
 def draw_pmos_group(drawing, devices, x, y_base):
@@ -258,7 +257,7 @@ def draw_pair(drawing, first, second, x, y_base):
     tap_x = x
     x = draw_tap(drawing, "nmos", x, y_base) + 0.6
     cell = drawing.pcell("nmos", {"w": "%gu" % (finger * fingers), "l": "%gu" % length, "ng": fingers}, x, y_base)
-    strip = draw_tie_strip(drawing, tap_x, x, cell, y_base)
+    draw_tie_strip(drawing, tap_x, x, cell, y_base)
     dbu = drawing.layout.dbu
     strips = db.Region(cell.begin_shapes_rec(drawing.layout.layer(*METAL1))).merged()
     centres = sorted((b.bbox().left + b.bbox().right) / 2 * dbu for b in strips.each())
@@ -296,14 +295,6 @@ def draw_pair(drawing, first, second, x, y_base):
     span = (x + gates[1][0], x + gates[-2][1])
     drawing.box(METAL1, span[0], up - 0.15, span[1], up + 0.15)
     drawing.box(METAL1, span[0], down - 0.15, span[1], down + 0.15)
-    if strip:
-        # a second tie strip above the A gates' bus, as far from it as the first is from the B bus, so that
-        # both gates see the same wiring to avss
-        gap = (down - 0.15) - (y_base - 1.5 + 0.43)
-        strip_y = up + 0.15 + gap - 0.17
-        drawing.pcell("ptap1", {"w": "%gu" % snap(x + cell.dbbox().right - tap_x), "l": "0.6u"}, tap_x, strip_y)
-        drawing.via1_pad(tap_x + 0.5, strip_y + 0.3)
-        drawing.drop("avss", tap_x + 0.5, strip_y + 0.3)
 
     # four taps a bus, spread evenly and clear of the strips' drops
     for k in (2, 2 * units // 3, 2 * units // 3 * 2, 2 * units - 1):

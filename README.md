@@ -72,7 +72,7 @@ failing items are all in `signoff/pending`. The stretch rows are printed and gat
 | DAC bias start-up (`dac.settle_bias_ns`, own row) | ≤ 600 ns | **1993** | **2303** | **2453** | **1651** | run F (open) |
 | Trim logic bench, reset test, flow (`logic.*`, `flow.*`) | 0 failures, 0 unknowns, no violation, slack ≥ 0 | | | | | not built yet |
 
-integrator1 is drawn as a block of 359 um by 422 um, with C1 in a two-dimensional common-centroid
+integrator1 is drawn as a block of 359 um by 421 um, with C1 in a two-dimensional common-centroid
 array inside a ring of dummy units (`doc/design_note.rst`). Its layout passes drc, lvs and pex in
 `signoff/integrator1.toml`, whose planted layout fault (two trim buses swapped) is caught by lvs. The
 transistor SNDR fell from 72.71 dB in run D to 69.64 dB in run F, with the cascoded DACs, OTA1's larger
