@@ -34,53 +34,57 @@ integrator reaches the top threshold (3Δ) at the 16th cycle.
 
 ## Results
 
-The figures below come from one CI run ("run F": `bash .ci/run` from a clean clone of commit a073f3c,
-with an empty HOME, on an 8-core machine that ran the trim and crossed-corner runs of `doc/runs.rst` at
-the same time), through `signoff`. integrator1 is simulated as drawn (Magic's extraction with its
-fingers merged back) in both configurations; every other block is a schematic with junction areas and
-estimated wire loads between blocks. Run F took 3366 s of wall time and 143.6 CPU-minutes (user 142m38s,
-system 0m57s) and ended with SIGNOFF PASS for integrator1 and SIGNOFF OPEN for luzdeltasigma, whose
-failing items are all in `signoff/pending`. The stretch rows are printed and gate nothing.
+The figures below come from one CI run ("run H": `bash .ci/run` from a clean clone of commit 1824e63,
+with an empty HOME, on an 8-core machine that ran nothing else), through `signoff`. integrator1 is
+simulated as drawn (Magic's extraction with its fingers merged back) in both configurations; every other
+block is a schematic with junction areas and estimated wire loads between blocks. Run H took 2446 s of
+wall time and 157.5 CPU-minutes (user 157m28s, system 0m46s) and ended with SIGNOFF PASS for integrator1
+and SIGNOFF OPEN for luzdeltasigma, whose failing items are all in `signoff/pending`. The stretch rows
+are printed and gate nothing.
 
 | Row (figure) | Limit | tt | slow_cold | slow_hot | fast_cold | Made by |
 |---|---|---|---|---|---|---|
 | Peak SNDR, model (`model.sndr_db`) | ≥ 68 dB | | | | | not built: the real-number model comes later |
-| Input-referred noise (`noise.vn_uvrms`, .noise estimate) | ≤ 60 µVrms | 45.53 | 44.44 | 51.83 | 39.96 | run F |
-| RC error after trim (`tone.rc_error_pct`) | ±6 % | +1.54 (code 6) | +2.58 (code 1) | +1.89 (code 0) | +0.60 (code 14) | run F, tone bench |
-| R21 C2 error at that code (`tone.rc2_error_pct`, own row) | ±6 % | +5.40 | **+6.42** | **+8.53** | +3.79 | run F, tone bench (open) |
-| Verify step passes (`tone.trim_pass`, own row) | 1 | 1 | 1 | 1 | 1 | run F, tone bench |
-| OTA1 DC gain, as drawn (`ota1.gain_db`), and least of 20 mismatch samples | ≥ 60 dB | 77.8 / 77.4 | 80.8 / 80.6 | 74.5 / 74.1 | 79.9 / 79.4 | run F |
-| OTA1 phase margin, as drawn (`ota1.pm_deg`), and least of 20 mismatch samples | ≥ 55° | 64.6 / 63.9 | 70.0 / 68.9 | 66.6 / 66.1 | 61.2 / 59.2 | run F |
-| OTA1 input offset, 3σ of 20 samples, as drawn (`ota1.offset_mv`, own row) | ±1 mV | -0.48 to +0.53 | -0.48 to +0.52 | -0.48 to +0.54 | -0.48 to +0.53 | run F |
-| OTA1 common-mode loop margin (`ota1.cmfb_pm_deg`) | ≥ 45° | 52.0 | 57.4 | 54.0 | 47.4 | run F |
-| OTA1 margin in reset (`ota1.reset_pm_deg`, own row) | ≥ 45° | 55.5 | 64.7 | 58.2 | 51.8 | run F |
-| OTA2 phase margin (`ota2.pm_deg`) | ≥ 55° | 65.1 | 66.6 | 72.2 | 58.6 | run F |
-| OTA2 common-mode loop margin (`ota2.cmfb_pm_deg`) | ≥ 45° | 56.5 | 58.5 | 58.4 | 51.2 | run F |
-| OTA2 margin in reset (`ota2.reset_pm_deg`, own row) | ≥ 45° | 61.4 | 65.2 | 68.7 | 54.8 | run F |
-| Reference loop margin (`reference.pm_deg`) | ≥ 45° | 74.4 | 77.3 | 78.7 | 67.4 | run F |
-| Comparator decision, 5 mV overdrive (`quantizer.resolve_ns`) | ≤ 7.81 ns | 0.32 | 0.57 | 0.56 | 0.21 | run F |
-| Comparator trip points, 3σ of 30 samples (`comparator_offset.trip_rise_mv`, `trip_fall_mv`) | ±15 mV | | -8.7 to +10.8 (rise), -9.2 to +10.1 (fall) | | | run F |
-| Whole top threshold, 3σ of 30 samples (`threshold.top_error_mv`, own row) | ±8 mV | | **-20.0 to +17.8** (σ 6.3 mV, 29 samples ran) | | | run F; sample 18 stopped, so signoff printed no figure and the spread is taken from the 29 logs (open) |
-| Integrator headroom, -6 dBFS tone (`tone.headroom_mv`) | ≥ 150 mV | 334 | 164 | 210 | 397 | run F, tone bench |
-| Tone level, one-bin DFT (`tone.level_dbfs`) | -6.5 to -5.5 dBFS | -5.94 | -5.88 | -5.97 | -5.91 | run F, tone bench |
+| Input-referred noise (`noise.vn_uvrms`, .noise estimate) | ≤ 60 µVrms | 45.53 | 44.44 | 51.82 | 39.96 | run H |
+| RC error after trim (`tone.rc_error_pct`) | ±6 % | +1.54 (code 6) | +2.58 (code 1) | +1.89 (code 0) | +0.60 (code 14) | run H, tone bench |
+| R21 C2 error at that code (`tone.rc2_error_pct`, own row) | ±6 % | +5.40 | **+6.42** | **+8.53** | +3.79 | run H, tone bench (open) |
+| Verify step passes (`tone.trim_pass`, own row) | 1 | 1 | 1 | 1 | 1 | run H, tone bench |
+| OTA1 DC gain, as drawn (`ota1.gain_db`), and least of 20 mismatch samples | ≥ 60 dB | 77.8 / 77.4 | 80.8 / 80.6 | 74.5 / 74.1 | 79.9 / 79.4 | run H |
+| OTA1 phase margin, as drawn (`ota1.pm_deg`), and least of 20 mismatch samples | ≥ 55° | 64.6 / 63.9 | 70.0 / 68.9 | 66.6 / 66.1 | 61.2 / 59.2 | run H |
+| OTA1 input offset, 3σ of 20 samples, as drawn (`ota1.offset_mv`, own row) | ±1 mV | -0.48 to +0.53 | -0.48 to +0.52 | -0.48 to +0.54 | -0.48 to +0.53 | run H |
+| OTA1 common-mode loop margin (`ota1.cmfb_pm_deg`) | ≥ 45° | 52.0 | 57.4 | 54.0 | 47.4 | run H |
+| OTA1 margin in reset (`ota1.reset_pm_deg`, own row) | ≥ 45° | 55.5 | 64.7 | 58.2 | 51.8 | run H |
+| OTA2 phase margin (`ota2.pm_deg`) | ≥ 55° | 65.1 | 66.6 | 72.2 | 58.6 | run H |
+| OTA2 common-mode loop margin (`ota2.cmfb_pm_deg`) | ≥ 45° | 56.5 | 58.5 | 58.4 | 51.2 | run H |
+| OTA2 margin in reset (`ota2.reset_pm_deg`, own row) | ≥ 45° | 61.4 | 65.2 | 68.7 | 54.8 | run H |
+| Reference loop margin (`reference.pm_deg`) | ≥ 45° | 74.4 | 77.3 | 78.7 | 67.4 | run H |
+| Comparator decision, 5 mV overdrive (`quantizer.resolve_ns`) | ≤ 7.81 ns | 0.32 | 0.57 | 0.56 | 0.21 | run H |
+| Comparator trip points, 3σ of 30 samples (`comparator_offset.trip_rise_mv`, `trip_fall_mv`) | ±15 mV | | -8.7 to +10.8 (rise), -9.2 to +10.1 (fall) | | | run H |
+| Whole top threshold, 3σ of 30 samples (`threshold.top_error_mv`, own row) | ±8 mV | | **-20.0 to +17.8** (σ 6.3 mV, 29 samples ran) | | | run H; sample 18 stopped, so signoff printed no figure and the spread is taken from the 29 logs (open) |
+| Integrator headroom, -6 dBFS tone (`tone.headroom_mv`) | ≥ 150 mV | 334 | 163 | 210 | 396 | run H, tone bench |
+| Tone level, one-bin DFT (`tone.level_dbfs`) | -6.5 to -5.5 dBFS | -5.94 | -5.87 | -5.95 | -5.91 | run H, tone bench |
 | Tone against the model (`tone.model_error_db`) | ±0.5 dB | | | | | not built: waits for the model |
-| Common-mode start-up (`tone.startup_ns`) | ≤ 400 ns | 306 | 257 | 317 | 276 | run F, tone bench |
-| SNDR, transistors, -3 dBFS (`conversion.sndr_db`) | ≥ 68 dB | 69.64 | | | | run F, conversion bench at code 6 |
-| Supply power while converting (`conversion.power_mw`) | ≤ 3.6 mW | 2.48 | | | | run F, conversion bench |
-| DAC saturation margin, both DACs (`dac.sat_margin_mv`, own row) | ≥ 0 mV | 56.7 | 43.3 | 28.1 | 78.5 | run F |
-| DAC enable and disable (`dac.en_on_ns`, `dac.en_off_ns`, own rows) | ≤ 10 ns | 2.1, 2.8 | 2.3, 2.6 | 2.5, 3.1 | 2.0, 2.8 | run F |
-| DAC bias start-up (`dac.settle_bias_ns`, own row) | ≤ 600 ns | **1993** | **2303** | **2453** | **1651** | run F (open) |
+| Common-mode start-up (`tone.startup_ns`) | ≤ 400 ns | 306 | 257 | 318 | 276 | run H, tone bench |
+| SNDR, transistors, -3 dBFS (`conversion.sndr_db`) | ≥ 68 dB | 79.96 | | | | run H, conversion bench at code 6 |
+| Supply power while converting (`conversion.power_mw`) | ≤ 3.6 mW | 2.48 | | | | run H, conversion bench |
+| DAC saturation margin, both DACs (`dac.sat_margin_mv`, own row) | ≥ 0 mV | 56.7 | 43.3 | 28.1 | 78.5 | run H |
+| DAC enable and disable (`dac.en_on_ns`, `dac.en_off_ns`, own rows) | ≤ 10 ns | 2.1, 2.8 | 2.3, 2.6 | 2.5, 3.1 | 2.0, 2.8 | run H |
+| DAC bias start-up (`dac.settle_bias_ns`, own row) | ≤ 600 ns | **1993** | **2303** | **2453** | **1651** | run H (open) |
 | Trim logic bench, reset test, flow (`logic.*`, `flow.*`) | 0 failures, 0 unknowns, no violation, slack ≥ 0 | | | | | not built yet |
 
-integrator1 is drawn as a block of 359 um by 421 um, with C1 in a two-dimensional common-centroid
-array inside a ring of dummy units (`doc/design_note.rst`). Its layout passes drc, lvs and pex in
+integrator1 is drawn as a block of 359 um by 421 um, with C1 in a two-dimensional common-centroid array
+inside a ring of dummy units (`doc/design_note.rst`). Its layout passes drc, lvs and pex in
 `signoff/integrator1.toml`, whose planted layout fault (two trim buses swapped) is caught by lvs. The
-transistor SNDR fell from 72.71 dB in run D to 69.64 dB in run F, with the cascoded DACs, OTA1's larger
-pair and OTA2's changes all new in between. One 512-cycle record per netlist cannot say which change
-took it, and the model's SNDR and the longer transistor record are still to come. The tone runs cost
-5.3 s to 6.4 s of CPU a clock cycle in run F, on a machine running eight simulations at once; the same
-deck took 2.5 s to 2.8 s a cycle on a less loaded machine (scratch runs on cca23ef). Runs outside CI
-(crossed corners, -3 dBFS headroom, trim under mismatch and drift) are in `doc/runs.rst`.
+transistor SNDR read 72.71 dB in run D, 69.64 dB in run F and 79.96 dB in run H. Between runs F and H
+only integrator1's substrate tie strips changed, which add about 20 fF to its extracted wiring
+(`integrator1.wiring_fF` 4725 fF in run H, 4705 fF in a pex run on 0c53ff0), and with a second strip over
+the input pair (CI run of c24f40c) the same record read 74.05 dB. The same netlist gives the same figure
+(79.96 dB in the CI runs of 244c80f and 1824e63), so one 512-cycle record moves by several dB on changes
+far smaller than a design change, and cannot say what a change did to the SNDR; the model's SNDR and the
+longer transistor record are still to come. The tone runs cost 3.5 s to 4.4 s of CPU a clock cycle in run
+H, with CI's other runs on the machine; the same deck took 2.5 s to 2.8 s a cycle on a less loaded
+machine (scratch runs on cca23ef). Runs outside CI (crossed corners, -3 dBFS headroom, trim under
+mismatch and drift) are in `doc/runs.rst`.
 
 ![integrator1 layout](doc/integrator1_layout.png)
 
