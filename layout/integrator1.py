@@ -19,7 +19,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCHEMATIC = os.path.join(HERE, "..", "spice", "integrator1.spice")
 
-GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
+ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPMETAL1 = (126, 0)
@@ -222,7 +222,7 @@ def draw_tie_strip(drawing, tap_x, x0, cell, y_base):
     The strip lies under the gate buses of the input pair, clear of its lower Metal1 bus, and is joined
     to avss through the left tap's drop, which passes over it on Metal2.
     """
-    activ = cell.dbbox_per_layer(drawing.layout.layer(1, 0))
+    activ = cell.dbbox_per_layer(drawing.layout.layer(*ACTIV))
     # the far top corner is the part farthest from the left tap; 18 um leaves 2 um of the 20 um (LU.b)
     if math.hypot(x0 + activ.right - (tap_x + 1.0), activ.height()) <= 18.0:
         return
